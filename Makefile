@@ -1,0 +1,46 @@
+# cistherm
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/cistherm_ctrl.sv rtl/cistherm_cosim.sv
+
+.PHONY: all setup rtl sim supply test check clean
+
+all: rtl
+
+# install the Python packages the project imports
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	@for tool in ngspice iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
+	done
+
+# logic for the whole-circuit benches, compiled for d_cosim
+rtl: build/rtl/cistherm_200.vvp build/rtl/cistherm_1024.vvp
+
+build/rtl/cistherm_%.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -P cistherm_cosim.CYCLES=$* -o $@ $(RTL)
+
+# one whole-circuit conversion at the typical corner, about an hour of CPU
+sim: setup rtl
+	signoff sim benches/whole_circuit.toml sensor --corner tt
+
+# two whole-circuit conversions at 1.08 and 1.32 V, about two hours of CPU
+supply: setup rtl
+	signoff sim benches/whole_circuit.toml supply --corner tt
+
+test: setup
+	$(PYTHON) -m pytest
+
+# everything from source, then sign-off on every configuration
+check: setup rtl test
+	@echo "Open items in signoff/pending:"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,109 @@
+element trim bench
+
+.param b0=0 b1=0 b2=0 b3=0
+.options method=gear
+
+Vdd vdd 0 {vdd}
+* tie the element ground to the supply ground at one point
+Rsense vss_sense 0 1
+
+* drive the trim bits through 1 kohm
+Vt0 t0 0 {b0*vdd}
+Vt1 t1 0 {b1*vdd}
+Vt2 t2 0 {b2*vdd}
+Vt3 t3 0 {b3*vdd}
+Rt0 t0 trim0 1k
+Rt1 t1 trim1 1k
+Rt2 t2 trim2 1k
+Rt3 t3 trim3 1k
+
+Xdut vdd 0 vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 element
+
+* load the outputs with the sampling capacitors and 0.5 V sinks
+Cptat vptat 0 200f
+Cref vref 0 200f
+Vib1 ib1s 0 0.5
+Vib2 ib2s 0 0.5
+Vib3 ib3s 0 0.5
+Vib4 ib4s 0 0.5
+Rib1 ib1 ib1s 10k
+Rib2 ib2 ib2s 10k
+Rib3 ib3 ib3s 10k
+Rib4 ib4 ib4s 10k
+
+* start the solver near the working point, away from the zero-current state
+.nodeset v(xdut.pg)={vdd-0.53} v(xdut.lift)=0.16 v(xdut.nb)=0.24 v(xdut.sa)=0.45 v(xdut.sb)=0.45 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.3
+
+.save v(vptat) v(vref) v(vss_sense) v(xdut.pg) v(xdut.lift) v(xdut.su) @n.xdut.xm1.nsg13_lv_pmos[ids]
+
+.control
+set num_threads=1
+set bestd = 1
+set best = 0
+set stepmax = 0
+set muprev = 0
+set mumid = 0
+set i1 = 0
+
+* sweep the 16 codes at the run temperature
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4) % 2
+  let b3 = floor($code / 8) % 2
+  alterparam b0 = $&b0
+  alterparam b1 = $&b1
+  alterparam b2 = $&b2
+  alterparam b3 = $&b3
+  reset
+  op
+  let mu = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
+  let d = abs(mu - 0.45)
+  let step = abs(mu - $muprev)
+  echo "code $code: mu $&mu"
+  if d < $bestd
+    set bestd = "$&d"
+    set best = $code
+  end
+  if $code > 0
+    if step > $stepmax
+      set stepmax = "$&step"
+    end
+  end
+  if $code = 8
+    set mumid = "$&mu"
+    let i1 = 1e6 * abs(@n.xdut.xm1.nsg13_lv_pmos[ids])
+    set i1 = "$&i1"
+  end
+  set muprev = "$&mu"
+end
+
+* report the sweep
+echo "mu_residual = $bestd"
+echo "step_max = $stepmax"
+echo "mu_mid = $mumid"
+echo "code = $best"
+echo "i1_ua = $i1"
+
+* hold the chosen code and read both ends of the range
+let b0 = $best % 2
+let b1 = floor($best / 2) % 2
+let b2 = floor($best / 4) % 2
+let b3 = floor($best / 8) % 2
+alterparam b0 = $&b0
+alterparam b1 = $&b1
+alterparam b2 = $&b2
+alterparam b3 = $&b3
+reset
+option temp=-40
+op
+let mu_cold = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
+echo "mu_cold = $&mu_cold"
+option temp=125
+op
+let mu_hot = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
+let vptat_hot_v = v(vptat) - v(vss_sense)
+echo "mu_hot = $&mu_hot"
+echo "vptat_hot_v = $&vptat_hot_v"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""cistherm measurement and modelling code."""

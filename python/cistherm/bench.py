@@ -1,0 +1,185 @@
+"""Figures of the whole-circuit benches from the files their decks write.
+
+Usage: python3 -m cistherm.bench sensor|supply [RUN_FOLDER]
+
+The deck writes, for each conversion, a waveform file NAME.dat (columns time, phi1,
+phi2, vptat, vref, vsense, bs, sel, rst, y1, y2, vin1) and NAME.txt with the lines
+'data = N', the decimator's output, and 'done = 1'. The run folder defaults to $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import sinc2, waves
+
+SUPPLY_HALF = 0.5
+GUARD = 1e-9
+
+
+@dataclass
+class Conversion:
+    mu: float
+    mu_residue: float
+    ratio: float
+    data: int
+    own_data: int
+    cycles: int
+    control_edge_ns: float
+    controls_outside_gap: int
+    vin1_first_v: float
+
+
+def read_value(text, name, path):
+    """Return the one value written as 'name = value' in the deck's text file."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise waves.WaveError(f"{path}: expected one line '{name} = N', found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise waves.WaveError(f"{path}: {name} {found[0]} is not a number") from error
+
+
+def read_data(path):
+    """Return the decimator's output, which must come with done asserted."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise waves.WaveError(f"cannot read {path}: {error}") from error
+    if read_value(text, "done", path) != 1:
+        raise waves.WaveError(f"{path}: done was not asserted at the end of the run")
+    value = read_value(text, "data", path)
+    if value < 0 or value != int(value):
+        raise waves.WaveError(f"{path}: data {value} is not a whole number")
+    return int(value)
+
+
+def conversion(wave_path, data_path, cycles, vdd):
+    """Evaluate one conversion of `cycles` cycles."""
+    table = waves.read(wave_path)
+    time = waves.column(table, "time")
+    level = SUPPLY_HALF * vdd
+    phi1 = waves.column(table, "phi1")
+    phi2 = waves.column(table, "phi2")
+    phi1_rise = waves.crossings(time, phi1, level, rising=True)
+    phi1_fall = waves.crossings(time, phi1, level, rising=False)
+    phi2_fall = waves.crossings(time, phi2, level, rising=False)
+    phi2_rise = waves.crossings(time, phi2, level, rising=True)
+
+    # the first counted cycle is the last phi1 before the integrators are released
+    released = waves.crossings(time, waves.column(table, "rst"), level, rising=False)
+    if released.size == 0:
+        raise waves.WaveError(f"{wave_path}: the integrators were never released from reset")
+    before = np.flatnonzero(phi1_rise < released[0])
+    if before.size == 0:
+        raise waves.WaveError(f"{wave_path}: no phi1 before the integrators are released")
+    first = int(before[-1])
+    if first + cycles > phi1_rise.size:
+        raise waves.WaveError(f"{wave_path}: the run ends before {cycles} cycles after the reset")
+    starts = phi1_rise[first:first + cycles]
+    ends = phi1_fall[phi1_fall > starts[0]][:cycles]
+    last_phi2_end = phi2_fall[phi2_fall > ends[-1]]
+    if ends.size < cycles or last_phi2_end.size == 0:
+        raise waves.WaveError(f"{wave_path}: the last cycle is cut off")
+
+    # applied selections and the bench's own sinc2 of the strobed bits
+    strobed = waves.sample(time, waves.column(table, "bs"), starts - GUARD) > level
+    own_sel = strobed.astype(int)
+    own_sel[0] = 0
+    own_data = sinc2.double_sum(own_sel)
+    data = read_data(data_path)
+
+    # input ratio at the end of every phi1
+    sense = waves.sample(time, waves.column(table, "vsense"), ends - GUARD)
+    vptat = waves.sample(time, waves.column(table, "vptat"), ends - GUARD) - sense
+    vref = waves.sample(time, waves.column(table, "vref"), ends - GUARD) - sense
+    ratio = float(np.mean(vptat / vref))
+
+    # residue at the end of the last phi2
+    t_end = last_phi2_end[0] - GUARD
+    y1 = float(waves.sample(time, waves.column(table, "y1"), [t_end])[0])
+    y2 = float(waves.sample(time, waves.column(table, "y2"), [t_end])[0])
+    mu_residue = sinc2.mu_with_residue(data, cycles, y1, y2, float(np.mean(vref)))
+
+    # control edges against phase edges
+    phase_edges = np.concatenate([phi1_rise, phi1_fall, phi2_rise, phi2_fall])
+    control_edges = np.concatenate([
+        waves.crossings(time, waves.column(table, name), level, rising)
+        for name in ("sel", "rst") for rising in (True, False)])
+    if control_edges.size == 0:
+        raise waves.WaveError(f"{wave_path}: no control edge at all")
+    distance = waves.nearest_distance(control_edges, phase_edges)
+    phases_on = (waves.sample(time, phi1, control_edges) > level) | (
+        waves.sample(time, phi2, control_edges) > level)
+
+    # int1 input common mode over the first five cycles
+    vin1 = waves.sample(time, waves.column(table, "vin1"), ends[:5] - GUARD)
+
+    return Conversion(
+        mu=sinc2.mu_from_data(data, cycles),
+        mu_residue=mu_residue,
+        ratio=ratio,
+        data=data,
+        own_data=own_data,
+        cycles=cycles,
+        control_edge_ns=float(distance.min() * 1e9),
+        controls_outside_gap=int(np.count_nonzero(phases_on)),
+        vin1_first_v=float(vin1.min()),
+    )
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def sensor(folder, cycles, vdd):
+    result = conversion(os.path.join(folder, "sensor.dat"), os.path.join(folder, "sensor.txt"),
+                        cycles, vdd)
+    report("mu", result.mu)
+    report("mu_residue", result.mu_residue)
+    report("ratio", result.ratio)
+    report("mu_error", abs(result.mu - result.ratio))
+    report("mu_residue_error", abs(result.mu_residue - result.ratio))
+    report("reading_c", sinc2.reading_c(result.mu))
+    report("data", result.data)
+    report("data_mismatch", abs(result.data - result.own_data))
+    report("control_edge_ns", result.control_edge_ns)
+    report("controls_in_phase", result.controls_outside_gap)
+    report("vin1_first_v", result.vin1_first_v)
+
+
+def supply(folder, cycles):
+    low = conversion(os.path.join(folder, "low.dat"), os.path.join(folder, "low.txt"), cycles, 1.08)
+    high = conversion(os.path.join(folder, "high.dat"), os.path.join(folder, "high.txt"), cycles, 1.32)
+    report("mu_low_supply", low.mu_residue)
+    report("mu_high_supply", high.mu_residue)
+    report("shift_c", abs(sinc2.reading_c(high.mu_residue) - sinc2.reading_c(low.mu_residue)))
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("sensor", "supply"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    cycles = int(os.environ.get("CISTHERM_CYCLES", "200"))
+    try:
+        if argv[1] == "sensor":
+            sensor(folder, cycles, float(os.environ.get("SIGNOFF_VDD", "1.2")))
+        else:
+            supply(folder, cycles)
+    except waves.WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

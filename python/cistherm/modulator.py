@@ -1,0 +1,26 @@
+"""Ideal discrete-time model of the charge-balancing modulator, cycle by cycle."""
+
+import numpy as np
+
+from .sinc2 import K1, K2
+
+
+def convert(vptat, vref, cycles, k1=K1, k2=K2, offset=0.0):
+    """Run one incremental conversion and return (sel, y1, y2).
+
+    Cycle 0 starts from reset with sel forced to 0. In cycle k the first integrator
+    adds k1*(vptat - sel*vref + offset/2) and the second adds k2 times the first's
+    output of the previous cycle. The comparator reads 2*k2*y1 + y2 at the end of
+    the cycle and sets the next cycle's sel.
+    """
+    sel = np.zeros(cycles, dtype=np.int64)
+    y1 = 0.0
+    y2 = 0.0
+    decision = 0
+    for k in range(cycles):
+        sel[k] = decision if k > 0 else 0
+        y1_before = y1
+        y1 = y1 + k1 * (vptat - sel[k] * vref + offset / 2)
+        y2 = y2 + k2 * y1_before
+        decision = 1 if 2 * k2 * y1 + y2 > 0 else 0
+    return sel, y1, y2

@@ -1,0 +1,72 @@
+# cistherm
+
+cistherm is a temperature-to-digital sensor IP for IHP SG13G2 that uses no bipolar transistor. A pair of long-channel pMOS in weak inversion makes a PTAT voltage Vptat and a nearly constant reference Vref, both against the element's own ground. A second-order incremental switched-capacitor sigma-delta modulator balances charge between V0 = Vptat and V1 = Vptat − Vref, so the mean of its bitstream is μ = Vptat/Vref. SystemVerilog control selects the input from the bitstream and decimates it with a sinc2 filter. The untrimmed reading is T = 298.15 K · μ/0.450 − 273.15 °C, and a production trim picks the R3 code at 25 °C and fits gain and offset from readings at 25 and 125 °C.
+
+The design follows the pMOS sensing element and the charge-balancing modulator of "A Cryo-CMOS Smart Temperature Sensor for the Ultrawide Temperature Range From 5 K to 296 K" (IEEE Solid-State Circuits Letters, vol. 9, 2026), Sections II.A to II.C, moved to the automotive range of −40 to 125 °C and a 1.08 to 1.32 V supply.
+
+## Block diagram
+
+```
+            trim[3:0]
+                |
+  +-------------v------------+ vptat   +-----------------------------+
+  | element                  |-------->| integrator1: input select,  |
+  |  M1, M2 weak-inversion   | vref    | reversal between phi1, phi2 |--y1--+
+  |  mirror 1:8, R1, R0      |-------->+-----------------------------+      |
+  |  error amplifier, start-up  ib1..4                                      v
+  |  R3 ladder + tap tree    |-------> OTAs, preamp, reference   +--------------+
+  +--------------------------+                                   | integrator2  |--y2--+
+                                                                 +--------------+      |
+  reference: vcmi, vcmo, vcmp                                                          v
+  clk -> clockgen: phi1, phi2, early phases, strobe        adder y1 + y2 -> preamp -> StrongARM -> bs
+  bs -> cistherm_ctrl (SystemVerilog) -> sel, rst_int -> gap latches -> switches
+                                      -> data[19:0], done, busy
+```
+
+| block | file | function |
+|---|---|---|
+| element | `cells/element.spice` (written by `tools/gen_element.py`) | sensing pair, mirror 1:8, error amplifier, start-up, R3 ladder with 16-tap tree, Vref branch, four PTAT bias outputs |
+| reference | `cells/reference.spice` | vcmi, vcmo and vcmp from one PTAT current |
+| ota | `cells/ota.spice` | nMOS-input folded cascode with switched-capacitor CMFB |
+| tgate, gaplatch | `cells/tgate.spice`, `cells/gaplatch.spice` | transmission gate; latch open only while φ1 and φ2 are both low |
+| preamp, comparator | `cells/preamp.spice`, `cells/comparator.spice` | diode-loaded nMOS preamplifier; pMOS-input StrongARM with SR latch |
+| clockgen | `cells/clockgen.spice` | non-overlapping phases, early phases and strobe from the 1 MHz clock |
+| integrator1, integrator2, modulator, cistherm | `circuit/*.spice` | the levels above the cells |
+| cistherm_ctrl | `rtl/cistherm_ctrl.sv` | conversion control and sinc2 decimator |
+
+## Ports and handshake
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | input | 1 MHz conversion clock; high is φ1 (sampling), low is φ2 (integration) |
+| rst_n | input | asynchronous reset of the logic, active low |
+| start | input | a rising edge starts one conversion; it is ignored while busy |
+| trim[3:0] | input | R3 tap, 1.5 % of R3 a step, code 8 in the middle |
+| busy | output | high from the accepted start to the end of the conversion |
+| done | output | high from the end of a conversion until the next accepted start |
+| data[19:0] | output | double sum of the applied selections, held until the next accepted start |
+
+A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. While idle, the integrators are held in reset, and they are released after φ1 of the first counted cycle, whose selection is forced to V0.
+
+## Results
+
+Figures are filled in from the runs named beside them.
+
+## Tools and commands
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`) |
+| `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
+| `make test` | pytest alone |
+| `python3 tools/gen_element.py` | rewrites `cells/element.spice` from the sizes in the script |
+
+`make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`.
+
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.

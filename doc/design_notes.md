@@ -1,0 +1,63 @@
+# Design notes
+
+Each design failure met while building cistherm, with its cause and fix. Figures name the bench and corner that gave them. All come from schematic simulations.
+
+## Whole circuit and logic
+
+**Control vectors arrived bit-reversed in the logic.** d_cosim maps the first node of a vector to the most significant bit of a descending port, so clk reached bs. The co-simulation wrapper now declares its ports in ascending order, so a node's position in the deck's vector is its bit number.
+
+**No reset at time zero in Icarus.** A reset that is low from a variable's declaration gives no falling edge, so the registers stayed unknown. The handshake test drives rst_n low from an initial block, as the pin is at power-up.
+
+**The whole-circuit run took six times too many timepoints.** ngspice lowers trtol to 1 for a circuit with XSPICE devices, which gave about 1,000 timepoints a clock cycle. The whole-circuit decks set `option xtrtol=7`, the usual trtol, which cut that to about 170 with the same reltol of 1e-4.
+
+**Idle integrators saturated and stopped the transient.** Before a conversion the logic holds sel at 0, so the first integrator added Vptat every cycle and both integrators ran into their rails within five cycles of power-up. A few cycles later ngspice stopped with "timestep too small" at a phase edge, with or without the logic in the circuit, and the first reset then dumped the saturated capacitors' charge into vcmo (0.27 V instead of 0.55 V). The logic now holds rst_int high while idle and releases the integrators at the falling edge of the first counted cycle, after its φ1, and resets them again after the last cycle. rst_int is a single falling-edge register, so the release is glitch-free. The same run with the integrators held in reset went through 30 µs without a failure.
+
+**The comparator sat metastable on an exactly balanced input.** With the integrators in reset, y1 and y2 are exactly zero on nominal devices, so the StrongARM met a perfectly balanced input at every strobe and ngspice stopped with "timestep too small" where the strobe ended. One input device of the preamplifier is now 3 % wider, about 1 mV of built-in offset, so a balanced input always resolves to 1. The loop absorbs the offset, which only moves the final residue.
+
+**The clock generator's detectors stopped the transient.** The release and hold detectors are weak long-channel inverters read from slow RC ramps. In the whole circuit, each time one of them started to switch, ngspice cut its step below its minimum, one eleventh decade under the maximum step, and stopped. Standard-cell-sized detectors failed the same way. About 20 fF of cap_cmim on each detector output slows the edge enough, and 25 µs of the whole circuit then ran clean. The gap grew from 80 to 88 ns at tt (clocks bench).
+
+**ngspice kept its step below the print step.** Without a maximum step, ngspice limits the step to the print step, so `tran 5n` took about 200 points a clock cycle where the edges alone need about 100. The whole-circuit decks print at 100 ns.
+
+**The element's resistors cost more simulation time than the modulator.** R1, R0, R2 and the fixed part of R3 were written as 358 series units. The generator now merges each untapped run into pieces of up to 27 units, each lengthened by the 0.27 µm of body that matches the heads it no longer has, so the unit ratio holds at the typical corner. The ladder's 16 tap steps stay single units. μ at the middle code moved from 0.4489 to 0.4521 at tt (trim bench), less than one step.
+
+## Sensing element
+
+**The operating point landed in a high-current state.** The mirror gates sat at 0.25 V with both amplifier drains at the tail. The amplifier's tail is biased from the mirror gates, and with its load sized exactly for half the tail current the load could not lift the output once the mirrors ran in triode. The tail was cut to two bias units, which gives the load a margin of 1.5, and the benches that start from an operating point carry a nodeset.
+
+**Vref of 0.70 V with zero drift is out of reach.** A diode-connected lv pMOS with PTAT bias has its zero-drift point at 0.50 to 0.65 V for any W/L, and its curvature leaves about 1.3 % of bow. M6 = 10u/1u with R2 = 30 units gives the flattest Vref, 0.511 V at 25 °C, and the ladder was scaled to keep μ = 0.45. Vref drifts by 1.43 % from −40 to 125 °C at tt, against the plan's 0.5 %, which the model's fixed second-order term must take up.
+
+**The start-up pull-down leaked.** Returned to vss, it leaked 23 nA at the fast corner, 9 % of I1. It now returns to the lift node, which reverse-biases it once the core runs (0.06 nA at the fast corner).
+
+**The element's loop had 56° of phase margin.** A non-dominant pole at the top of R1 sat near 200 kHz. A 2.4 pF cap_cmim on the mirror gates gives 73 to 75° at every corner.
+
+**ΔVGS bent with temperature.** M1 and M2 at W/L = 40 gave a ΔVGS that bends by 0.7 % over temperature. W/L = 160 at the same area cuts that to about 0.3 %.
+
+**The start-up bench's operating point found the zero state.** With the PWL supply at 0 V during the operating point, the DC working value came out as 1e-8 V. The ramp source now has a DC value of vdd for that run.
+
+**The error amplifier's gain is only about 40.** Its systematic offset moves by 0.18 mV from 1.08 to 1.32 V, so I1 and every output move by about 0.3 % against the plan's 0.1 %. This is still open.
+
+## OTA and reference
+
+**Duplicate instance names.** The netlist stopped with "device already exists", because SPICE names ignore case and XMNPa met XMNpa. The vcp bias devices were renamed.
+
+**Top current sources in triode.** The first vcp diode (1u/10u) left the top pMOS with 0.06 V VDS. The diode became a 0.5u/20u stack, which puts the fold nodes near vdd − 0.35 V.
+
+**Slow common-mode loop.** With a degenerated control device at 0.25 µA, the common-mode loop crossed at 105 kHz. The control device became an undegenerated 0.5 µA weak-inversion device with its own replica diode, which gives a 1.2 to 2 MHz crossing.
+
+**Output common mode off by 18 to 29 mV.** The narrow replica and the wide control device had thresholds 25 mV apart, from the narrow-width effect. The control device is now four fingers of the replica's width, and the error is 6 mV at tt.
+
+**Sinks and nMOS cascodes in triode at the fast corner.** A plain long diode for the cascode bias did not follow the sinks' saturation voltage. The bias now comes from a cascode replica on a PTAT resistor drop, and the sinks were widened to 8u/20u.
+
+**The CMFB node had no DC operating point in AC analysis.** The node holds only capacitors, so the operating point rested on gate leakage and the outputs sat at 0.17 V. The stability bench pulls the node towards its switched-capacitor steady state through 33 MΩ, which is the average effect of refreshing the CMFB capacitors at 1 MHz.
+
+## Clock generator, switches, preamplifier and comparator
+
+**Transmission gate on-resistance.** At 0.5u/1u, Ron was 275 kΩ at 0.55 V at the slow corner, 27 ns with 100 fF. The gate was widened to 1.5u/3u, which gives 70 kΩ there.
+
+**Gap too long.** The first RC (294 fF) gave a 112 ns gap at tt and 127 ns at slow, because the long-channel detector switches below vdd/2, at about 1.2 RC. The capacitor was cut to 188 fF, which gives 71 to 93 ns over the corners (clocks bench).
+
+**Preamplifier gain.** Plain diode loads gave a gain of 2.5 to 3.0, and longer loads pushed the input pair out of saturation at the slow corner. A cross-coupled pMOS pair at a quarter of the diode W/L brings the gain to 3.9 to 4.5 with 54 mV of pair headroom at slow.
+
+**nMOS StrongARM out of headroom.** The preamplifier output sits at 0.49 V at the slow corner, too low for an nMOS input pair. The StrongARM has a pMOS input pair and resets low.
+
+**Control-block comparisons.** `let x = (a > b)` is read by ngspice as output redirection. Decks compare with `gt` and `lt`.
