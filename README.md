@@ -51,7 +51,24 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-Figures are filled in from the runs named beside them.
+Every figure below comes from the schematic: the sensing element is not drawn yet. The run is `signoff run signoff/cistherm.toml` of 2026-12-19 (the CI configuration), over the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and over ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0036 | fast, seed 4 |
+| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0074 | fast, seed 4 |
+| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.345 V | slow, seed 4 |
+| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.344 | fast, seed 6 |
+| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.628 | slow, seed 7 |
+| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 80.3° | slow |
+| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 81.9° | slow |
+| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.2° | slow |
+| pm_element: the element's regulation loop | ≥ 60° | 74.0° | tt |
+| startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner |
+| clock gap, shortest and longest | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
+| early phase lead | ≥ 5 ns | 14.7 ns | fast |
+
+The whole-circuit rows (function_typical, mu_tracking, power and supply) are not met yet. The 200-cycle sensor run stops with "timestep too small" at a phase edge partway through the conversion, and one run takes about an hour of CPU, so CI does not run it yet (see the design notes). The model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
 
 ## Tools and commands
 
@@ -59,12 +76,22 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`) |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); at present the run stops partway through the conversion, as the Results section says |
+| `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`) |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
 | `python3 tools/gen_element.py` | rewrites `cells/element.spice` from the sizes in the script |
 
 `make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`.
+
+## CPU time
+
+| run | CPU | wall, 8 cores |
+|---|---|---|
+| `signoff run signoff/cistherm.toml`, 2026-12-19 | 31 min | 4 min 38 s |
+| one 200-cycle sensor run at tt, one core | about 60 min, from the 17.5 min it took to reach 57.6 µs of the 214 µs run | |
+
+The plan allows 5 minutes for a sensor run and about 25 minutes for CI. The whole-circuit run misses that by about twelve times, which the design notes explain.
 
 
 ## Open items

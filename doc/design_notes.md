@@ -20,6 +20,8 @@ Each design failure met while building cistherm, with its cause and fix. Figures
 
 **The element's resistors cost more simulation time than the modulator.** R1, R0, R2 and the fixed part of R3 were written as 358 series units. The generator now merges each untapped run into pieces of up to 27 units, each lengthened by the 0.27 µm of body that matches the heads it no longer has, so the unit ratio holds at the typical corner. The ladder's 16 tap steps stay single units. μ at the middle code moved from 0.4489 to 0.4521 at tt (trim bench), less than one step.
 
+**A 200-cycle whole-circuit run takes about an hour of CPU, twelve times the plan.** The circuit holds about 450 PSP transistors, and ngspice spends about 5 ms a Newton iteration loading them. With reltol = 1e-4 and gear, a clock cycle takes about 540 timepoints, and binning them by position in the period shows four clusters of about 100 at the phase edges (clock edge, early and late phase, strobe) with almost nothing in between. A looser trtol (20 or 50) cut the points but brought the failures at the clock generator's events back, and looser absolute tolerances changed nothing. Nine sensor runs and three double supply runs therefore do not fit CI's time, and `make sim` and `make supply` run them by hand until the edges are made cheaper to simulate.
+
 ## Sensing element
 
 **The operating point landed in a high-current state.** The mirror gates sat at 0.25 V with both amplifier drains at the tail. The amplifier's tail is biased from the mirror gates, and with its load sized exactly for half the tail current the load could not lift the output once the mirrors ran in triode. The tail was cut to two bias units, which gives the load a margin of 1.5, and the benches that start from an operating point carry a nodeset.
