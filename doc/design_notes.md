@@ -16,6 +16,8 @@ Each design failure met while building cistherm, with its cause and fix. Figures
 
 **The clock generator's detectors stopped the transient.** The release and hold detectors are weak long-channel inverters read from slow RC ramps. In the whole circuit, each time one of them started to switch, ngspice cut its step below its minimum, one eleventh decade under the maximum step, and stopped. Standard-cell-sized detectors failed the same way. About 20 fF of cap_cmim on each detector output slows the edge enough, and 25 µs of the whole circuit then ran clean. The gap grew from 80 to 88 ns at tt (clocks bench).
 
+**The 200-cycle sensor run still stops partway (open).** With the two fixes above, the run at tt went through power-up and 45 cycles of the conversion and stopped with "timestep too small" at 57.6 µs, as the free2 detector started the next φ1. At that point the comparator had decided, sel had changed inside the gap and the gap latch was still open, so the step collapses as φ1e begins to rise and connects the sampling switches to the references. With a 5 ns maximum step the same circuit ran 25 µs clean, but at about 570 points a cycle, which would make one run several hours long. The cause is not found yet, and the whole-circuit rows stay open until it is.
+
 **ngspice kept its step below the print step.** Without a maximum step, ngspice limits the step to the print step, so `tran 5n` took about 200 points a clock cycle where the edges alone need about 100. The whole-circuit decks print at 100 ns.
 
 **The element's resistors cost more simulation time than the modulator.** R1, R0, R2 and the fixed part of R3 were written as 358 series units. The generator now merges each untapped run into pieces of up to 27 units, each lengthened by the 0.27 µm of body that matches the heads it no longer has, so the unit ratio holds at the typical corner. The ladder's 16 tap steps stay single units. μ at the middle code moved from 0.4489 to 0.4521 at tt (trim bench), less than one step.
