@@ -27,10 +27,10 @@ Iinj1p 0 fb1p dc 0 ac 0 0
 Iinj1n 0 fb1n dc 0 ac 0 180
 
 * sampling and integrating capacitors
-Cs1p in1p 0 100f
-Cs1n in1n 0 100f
-Ci1p fb1p in1n 800f
-Ci1n fb1n in1p 800f
+XCs1p in1p 0 cap_cmim w=8.11u l=8.11u
+XCs1n in1n 0 cap_cmim w=8.11u l=8.11u
+XCi1p in1n fb1p cap_cmim w=23.04u l=23.04u
+XCi1n in1p fb1n cap_cmim w=23.04u l=23.04u
 
 * next stage, adder and wire
 Cl1p fb1p 0 170f
@@ -62,10 +62,10 @@ Iinj2p 0 fb2p dc 0 ac 0 0
 Iinj2n 0 fb2n dc 0 ac 0 180
 
 * sampling and integrating capacitors
-Cs2p in2p 0 100f
-Cs2n in2n 0 100f
-Ci2p fb2p in2n 200f
-Ci2n fb2n in2p 200f
+XCs2p in2p 0 cap_cmim w=8.11u l=8.11u
+XCs2n in2n 0 cap_cmim w=8.11u l=8.11u
+XCi2p in2n fb2p cap_cmim w=11.495u l=11.495u
+XCi2n in2p fb2n cap_cmim w=11.495u l=11.495u
 
 * adder, wire and preamplifier
 Cl2p fb2p 0 80f

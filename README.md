@@ -61,8 +61,8 @@ Every figure below comes from the schematic: the sensing element is not drawn ye
 | mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.344 | fast, seed 6 |
 | mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.628 | slow, seed 7 |
 | pm_integrator1: OTA on the first integrator's load | ≥ 60° | 80.3° | slow |
-| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 81.9° | slow |
-| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.2° | slow |
+| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 81.8° | slow |
+| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.9° | slow |
 | pm_element: the element's regulation loop | ≥ 60° | 74.0° | tt |
 | startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner |
 | clock gap, shortest and longest | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
@@ -88,7 +88,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 
 | run | CPU | wall, 8 cores |
 |---|---|---|
-| `signoff run signoff/cistherm.toml`, 2026-12-19 | 31 min | 4 min 38 s |
+| `signoff run signoff/cistherm.toml`, 2026-12-19 | 32 min | 5 min 9 s |
+| `.ci/run` in a clean clone, 2026-12-19 | 31 min | 5 min 18 s |
 | one 200-cycle sensor run at tt, one core | about 60 min, from the 17.5 min it took to reach 57.6 µs of the 214 µs run | |
 
 The plan allows 5 minutes for a sensor run and about 25 minutes for CI. The whole-circuit run misses that by about twelve times, which the design notes explain.
