@@ -68,7 +68,7 @@ Every figure below comes from the schematic: the sensing element is not drawn ye
 | clock gap, shortest and longest | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
 | early phase lead | ≥ 5 ns | 14.7 ns | fast |
 
-The whole-circuit rows (function_typical, mu_tracking, power and supply) are not met yet. The 200-cycle sensor run stops with "timestep too small" at a phase edge partway through the conversion, and one run takes about an hour of CPU, so CI does not run it yet (see the design notes). The model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
+The whole-circuit rows (function_typical, mu_tracking, power and supply) are not met yet. The 200-cycle sensor run has not yet been made from start to end. With the first integration setting it stopped with "timestep too small" at a phase edge 45 cycles into the conversion, and with the present one it ran 67 cycles in without a stop before the test ended. One run takes over an hour of CPU, so CI does not run it yet (see the design notes). The model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
 
 ## Tools and commands
 
@@ -76,7 +76,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); at present the run stops partway through the conversion, as the Results section says |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); a full run has not been made yet, as the Results section says |
 | `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`) |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
@@ -90,9 +90,9 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 |---|---|---|
 | `signoff run signoff/cistherm.toml`, 2026-12-19 | 32 min | 5 min 9 s |
 | `.ci/run` in a clean clone, 2026-12-19 | 31 min | 5 min 18 s |
-| one 200-cycle sensor run at tt, one core | about 60 min, from the 17.5 min it took to reach 57.6 µs of the 214 µs run | |
+| one 200-cycle sensor run at tt, one core | about 80 min, from the 30 min that the first 80 µs of the 214 µs run took | |
 
-The plan allows 5 minutes for a sensor run and about 25 minutes for CI. The whole-circuit run misses that by about twelve times, which the design notes explain.
+The plan allows 5 minutes for a sensor run and about 25 minutes for CI. The whole-circuit run misses that by about sixteen times, which the design notes explain.
 
 
 ## Open items

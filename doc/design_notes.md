@@ -8,7 +8,7 @@ Each design failure met while building cistherm, with its cause and fix. Figures
 
 **No reset at time zero in Icarus.** A reset that is low from a variable's declaration gives no falling edge, so the registers stayed unknown. The handshake test drives rst_n low from an initial block, as the pin is at power-up.
 
-**The whole-circuit run took six times too many timepoints.** ngspice lowers trtol to 1 for a circuit with XSPICE devices, which gave about 1,000 timepoints a clock cycle. The whole-circuit decks set `option xtrtol=7`, the usual trtol, which cut that to about 170 with the same reltol of 1e-4.
+**The whole-circuit run took six times too many timepoints.** ngspice lowers trtol to 1 for a circuit with XSPICE devices, which gave about 1,000 timepoints a clock cycle. The whole-circuit decks first set `xtrtol=7`, the usual trtol, which cut that several times over with the same reltol of 1e-4. They now use 3, as the note on the open stop below explains.
 
 **Idle integrators saturated and stopped the transient.** Before a conversion the logic holds sel at 0, so the first integrator added Vptat every cycle and both integrators ran into their rails within five cycles of power-up. A few cycles later ngspice stopped with "timestep too small" at a phase edge, with or without the logic in the circuit, and the first reset then dumped the saturated capacitors' charge into vcmo (0.27 V instead of 0.55 V). The logic now holds rst_int high while idle and releases the integrators at the falling edge of the first counted cycle, after its φ1, and resets them again after the last cycle. rst_int is a single falling-edge register, so the release is glitch-free. The same run with the integrators held in reset went through 30 µs without a failure.
 
@@ -16,13 +16,13 @@ Each design failure met while building cistherm, with its cause and fix. Figures
 
 **The clock generator's detectors stopped the transient.** The release and hold detectors are weak long-channel inverters read from slow RC ramps. In the whole circuit, each time one of them started to switch, ngspice cut its step below its minimum, one eleventh decade under the maximum step, and stopped. Standard-cell-sized detectors failed the same way. About 20 fF of cap_cmim on each detector output slows the edge enough, and 25 µs of the whole circuit then ran clean. The gap grew from 80 to 88 ns at tt (clocks bench).
 
-**The 200-cycle sensor run still stops partway (open).** With the two fixes above, the run at tt went through power-up and 45 cycles of the conversion and stopped with "timestep too small" at 57.6 µs, as the free2 detector started the next φ1. At that point the comparator had decided, sel had changed inside the gap and the gap latch was still open, so the step collapses as φ1e begins to rise and connects the sampling switches to the references. With a 5 ns maximum step the same circuit ran 25 µs clean, but at about 570 points a cycle, which would make one run several hours long. The cause is not found yet, and the whole-circuit rows stay open until it is.
+**The 200-cycle sensor run has not gone through yet (open).** With the two fixes above, the run at tt went through power-up and 45 cycles of the conversion and stopped with "timestep too small" at 57.6 µs, as the free2 detector started the next φ1. At that point the comparator had decided, sel had changed inside the gap and the gap latch was still open, so the step collapses as φ1e begins to rise and connects the sampling switches to the references. With a 5 ns maximum step the same circuit ran 25 µs clean, but at about 570 points a cycle, which would make one run several hours long. The cause is not found yet. With xtrtol = 3 instead of 7 the same deck ran 80 µs, 67 cycles into the conversion, without a stop, at about 690 points a cycle, and the decks now use 3. A full 214 µs run at that setting, about 80 minutes of CPU, has not been made yet, so the whole-circuit rows stay open.
 
 **ngspice kept its step below the print step.** Without a maximum step, ngspice limits the step to the print step, so `tran 5n` took about 200 points a clock cycle where the edges alone need about 100. The whole-circuit decks print at 100 ns.
 
 **The element's resistors cost more simulation time than the modulator.** R1, R0, R2 and the fixed part of R3 were written as 358 series units. The generator now merges each untapped run into pieces of up to 27 units, each lengthened by the 0.27 µm of body that matches the heads it no longer has, so the unit ratio holds at the typical corner. The ladder's 16 tap steps stay single units. μ at the middle code moved from 0.4489 to 0.4521 at tt (trim bench), less than one step.
 
-**A 200-cycle whole-circuit run takes about an hour of CPU, twelve times the plan.** The circuit holds about 450 PSP transistors, and ngspice spends about 5 ms a Newton iteration loading them. With reltol = 1e-4 and gear, a clock cycle takes about 540 timepoints, and binning them by position in the period shows four clusters of about 100 at the phase edges (clock edge, early and late phase, strobe) with almost nothing in between. A looser trtol (20 or 50) cut the points but brought the failures at the clock generator's events back, and looser absolute tolerances changed nothing. Nine sensor runs and three double supply runs therefore do not fit CI's time, and `make sim` and `make supply` run them by hand until the edges are made cheaper to simulate.
+**A 200-cycle whole-circuit run takes an hour or more of CPU, twelve to sixteen times the plan.** The circuit holds about 450 PSP transistors, and ngspice spends about 5 ms a Newton iteration loading them. With reltol = 1e-4 and gear, a clock cycle takes about 540 timepoints, and binning them by position in the period shows four clusters of about 100 at the phase edges (clock edge, early and late phase, strobe) with almost nothing in between. A looser trtol (20 or 50) cut the points but brought the failures at the clock generator's events back, and looser absolute tolerances changed nothing. Nine sensor runs and three double supply runs therefore do not fit CI's time, and `make sim` and `make supply` run them by hand until the edges are made cheaper to simulate.
 
 ## Sensing element
 
