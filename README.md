@@ -89,7 +89,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | run | CPU | wall, 8 cores |
 |---|---|---|
 | `signoff run signoff/cistherm.toml`, 2026-12-19 | 32 min | 5 min 9 s |
-| `.ci/run` in a clean clone, 2026-12-19 | 31 min | 5 min 18 s |
+| `.ci/run` in a clean clone, 2026-12-19 | 35 min | 5 min 27 s |
 | one 200-cycle sensor run at tt, one core | about 80 min, from the 30 min that the first 80 µs of the 214 µs run took | |
 
 The plan allows 5 minutes for a sensor run and about 25 minutes for CI. The whole-circuit run misses that by about sixteen times, which the design notes explain.
