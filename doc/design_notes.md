@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building cistherm, with its cause and fix. Figures name the bench and corner that gave them. All come from schematic simulations.
+Each design failure met while building cistherm, with its cause and fix. Every figure comes from a schematic simulation, of the bench named beside it or, where none is named, of a scratch deck of that block alone at the corner given.
 
 ## Whole circuit and logic
 
