@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor and supply benches are written, but their 200-cycle run does not yet get through a conversion, so the figures they print are not measured yet and their rows stand in ``signoff/pending`` too.
+The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor and supply benches are written, but no 200-cycle run of them has yet gone through a whole conversion, so the figures they print are not measured yet and their rows stand in ``signoff/pending`` too.
 
 .. list-table::
    :header-rows: 1

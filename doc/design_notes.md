@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building cistherm, with its cause and fix. Every figure comes from a schematic simulation, of the bench named beside it or, where none is named, of a scratch deck of that block alone at the corner given.
+Each design failure met while building cistherm, with its cause and fix. Every figure comes from a schematic simulation, of the bench named beside it or, where none is named, of a scratch deck run while designing, at tt unless another corner is given.
 
 ## Whole circuit and logic
 
