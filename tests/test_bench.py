@@ -8,6 +8,8 @@ from cistherm import bench, modulator, sinc2, waves
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 PERIOD = 1e-6
+FIGURES = ["mu", "mu_residue", "ratio", "mu_error", "mu_residue_error", "reading_c", "data",
+           "data_mismatch", "control_edge_ns", "controls_in_phase", "vin1_first_v"]
 
 
 def pulse(time, rise, fall, edge=2e-9):
@@ -17,11 +19,32 @@ def pulse(time, rise, fall, edge=2e-9):
     return VDD * (up - down)
 
 
-def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, late_sel=False):
-    """Write a waveform and data file of an ideal conversion, as the deck lays them out."""
-    sel, y1_end, y2_end = modulator.convert(vptat, vref, cycles)
+def convert_drifting(vptat, vref, k1=sinc2.K1, k2=sinc2.K2):
+    """Return (sel, y1, y2) of the ideal modulator given a new vptat in every cycle."""
+    sel = np.zeros(len(vptat), dtype=np.int64)
+    y1 = 0.0
+    y2 = 0.0
+    decision = 0
+    for k, value in enumerate(vptat):
+        sel[k] = decision if k > 0 else 0
+        y1, y2 = y1 + k1 * (value - sel[k] * vref), y2 + k2 * y1
+        decision = 1 if 2 * k2 * y1 + y2 > 0 else 0
+    return sel, y1, y2
+
+
+def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, late_sel=False,
+                     drift=0.0):
+    """Write a waveform and data file of an ideal conversion, as the deck lays them out.
+
+    drift is the change of vptat from one cycle's end of phi1 to the next, in volts.
+    """
+    if drift:
+        sel, y1_end, y2_end = convert_drifting(vptat + drift * np.arange(cycles), vref)
+    else:
+        sel, y1_end, y2_end = modulator.convert(vptat, vref, cycles)
     total = idle + cycles + 2
     time = np.arange(0, total * PERIOD, 2e-9)
+    first_sample = idle * PERIOD + 440e-9
     phi1 = np.zeros_like(time)
     phi2 = np.zeros_like(time)
     rst = np.zeros_like(time)
@@ -48,15 +71,46 @@ def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, lat
             y2[inside] = y2_end
     columns = {
         "time": time, "phi1": phi1, "phi2": phi2,
-        "vptat": np.full_like(time, vptat + vsense), "vref": np.full_like(time, vref + vsense),
+        "vptat": vptat + vsense + drift * (time - first_sample) / PERIOD,
+        "vref": np.full_like(time, vref + vsense),
         "vsense": np.full_like(time, vsense), "bs": bs, "sel": selw, "rst": rst,
         "y1": y1, "y2": y2, "vin1": np.full_like(time, 0.65),
     }
-    names = list(columns)
-    table = np.column_stack([columns[key] for key in names])
-    np.savetxt(folder / f"{name}.dat", table, header=" ".join(names), comments="")
+    save_waves(folder / f"{name}.dat", columns)
     (folder / f"{name}.txt").write_text(f"data = {sinc2.double_sum(sel)}\ndone = 1\n")
     return sel
+
+
+def save_waves(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[key] for key in names]),
+               header=" ".join(names), comments="")
+
+
+def power_up(path, ramp=5e-6, release=True):
+    """Rewrite a conversion so that the phases and rst follow a supply ramp from zero.
+
+    Just after rst crosses half the supply it dips back below it for about a ns, so that it
+    crosses three times within 2 ns. Without release, rst stays high to the end of the run.
+    """
+    table = waves.read(path)
+    time = table["time"]
+    crossing = ramp / 2
+    fine = np.arange(crossing - 10e-9, crossing + 10e-9, 0.1e-9)
+    coarse = time[(time < fine[0]) | (time > fine[-1])]
+    new_time = np.sort(np.concatenate([coarse, fine]))
+    columns = {key: np.interp(new_time, time, value) for key, value in table.items()}
+    columns["time"] = new_time
+
+    # supply ramp and the glitch on rst
+    scale = np.clip(new_time / ramp, 0, 1)
+    dip = 0.05 * np.clip(1 - np.abs(new_time - crossing - 1e-9) / 0.5e-9, 0, None)
+    columns["phi1"] *= scale
+    columns["phi2"] *= scale
+    held = columns["rst"] if release else np.full_like(new_time, VDD)
+    columns["rst"] = held * scale - dip
+    save_waves(path, columns)
+    return crossing
 
 
 def test_sensor_figures_of_an_ideal_conversion(tmp_path, capsys):
@@ -65,6 +119,10 @@ def test_sensor_figures_of_an_ideal_conversion(tmp_path, capsys):
     assert result.ratio == pytest.approx(0.45, abs=1e-12)
     assert result.mu_residue == pytest.approx(0.45, abs=1e-9)
     assert result.data == result.own_data
+
+    # the glitch is no control edge of the conversion
+    assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
+    assert result.controls_outside_gap == 0
     assert abs(result.mu - 0.45) < 0.01
     # control edges are drawn 30 ns from the nearest phase edge
     assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
@@ -139,9 +197,96 @@ def test_data_without_done_fails(tmp_path):
 def test_no_reset_fails(tmp_path):
     write_conversion(tmp_path, "sensor", 0.315, 0.70, 10, idle=2)
     table = waves.read(tmp_path / "sensor.dat")
-    names = list(table)
     table["rst"] = np.full_like(table["time"], VDD)
-    np.savetxt(tmp_path / "sensor.dat", np.column_stack([table[key] for key in names]),
-               header=" ".join(names), comments="")
+    save_waves(tmp_path / "sensor.dat", table)
     with pytest.raises(waves.WaveError):
         bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 10, VDD)
+
+
+def test_lasting_crossings_skip_short_stays():
+    time = np.arange(10.0)
+    signal = np.array([1, 0, 1, 1, 0, 0, 0, 0, 1, 0], dtype=float)
+    # falls at 0.5, 3.5 and 8.5 stay low for 1, 4 and, to the end of the run, 0.5
+    assert list(waves.lasting_crossings(time, signal, 0.5, 2.0, rising=False)) == [3.5]
+    assert list(waves.lasting_crossings(time, signal, 0.5, 1.0, rising=False)) == [0.5, 3.5]
+    assert list(waves.lasting_crossings(time, signal, 0.5, 0.5, rising=False)) == [0.5, 3.5, 8.5]
+    assert list(waves.lasting_crossings(time, signal, 0.5, 2.0, rising=True)) == [1.5]
+
+
+def test_ratio_is_weighted_as_the_sinc2_weights_cycles(tmp_path, capsys):
+    cycles = 40
+    vptat = 0.300
+    vref = 0.70
+    drift = 50e-6
+    write_conversion(tmp_path, "sensor", vptat, vref, cycles, drift=drift)
+
+    # known answers: the N - i weights put the mean cycle at (N - 1)/3, a flat mean at
+    # (N - 1)/2 and the reversed weights i + 1 at 2(N - 1)/3
+    weighted = (vptat + drift * (cycles - 1) / 3) / vref
+    flat = (vptat + drift * (cycles - 1) / 2) / vref
+    reversed_order = (vptat + drift * 2 * (cycles - 1) / 3) / vref
+    tolerance = 1e-7
+    assert abs(flat - weighted) > 1000 * tolerance
+    assert abs(reversed_order - weighted) > 1000 * tolerance
+
+    result = bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", cycles, VDD)
+    assert result.ratio == pytest.approx(weighted, abs=tolerance)
+    assert result.mu_residue == pytest.approx(weighted, abs=tolerance)
+    assert result.data == result.own_data
+
+    # printed figures keep their names, and the drift reads as no converter error
+    capsys.readouterr()
+    bench.sensor(tmp_path, cycles, VDD)
+    lines = capsys.readouterr().out.splitlines()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert list(figures) == FIGURES
+    assert figures["ratio"] == pytest.approx(weighted, abs=tolerance)
+    assert figures["mu_residue_error"] < tolerance
+
+
+def test_power_up_glitch_is_not_the_release(tmp_path):
+    write_conversion(tmp_path, "sensor", 0.315, 0.70, 40, idle=7)
+    crossing = power_up(tmp_path / "sensor.dat")
+
+    # the glitch: three crossings of half the supply within 2 ns, the first fall among them
+    table = waves.read(tmp_path / "sensor.dat")
+    level = bench.SUPPLY_HALF * VDD
+    falls = waves.crossings(table["time"], table["rst"], level, rising=False)
+    rises = waves.crossings(table["time"], table["rst"], level, rising=True)
+    near = np.concatenate([falls, rises])
+    near = near[np.abs(near - crossing) < 5e-9]
+    assert near.size == 3 and near.max() - near.min() < 2e-9
+    assert falls[0] == pytest.approx(crossing, abs=2e-9)
+    assert waves.crossings(table["time"], table["phi1"], level)[0] > crossing
+
+    result = bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)
+    assert result.ratio == pytest.approx(0.45, abs=1e-12)
+    assert result.mu_residue == pytest.approx(0.45, abs=1e-9)
+    assert result.data == result.own_data
+
+    # the glitch is no control edge of the conversion
+    assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
+    assert result.controls_outside_gap == 0
+
+
+def test_power_up_glitch_without_release_fails(tmp_path):
+    write_conversion(tmp_path, "sensor", 0.315, 0.70, 10, idle=7)
+    power_up(tmp_path / "sensor.dat", release=False)
+    with pytest.raises(waves.WaveError, match="never released from reset"):
+        bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 10, VDD)
+
+
+def test_idle_control_glitch_is_not_a_conversion_edge(tmp_path):
+    write_conversion(tmp_path, "sensor", 0.315, 0.70, 40, idle=4)
+    table = waves.read(tmp_path / "sensor.dat")
+
+    # dip rst for 6 ns, 3 ns after the first phi1 of the idle cycles
+    level = bench.SUPPLY_HALF * VDD
+    first_phi1 = waves.crossings(table["time"], table["phi1"], level)[0]
+    dip = (table["time"] > first_phi1 + 3e-9) & (table["time"] < first_phi1 + 9e-9)
+    table["rst"] = np.where(dip, 0.0, table["rst"])
+    save_waves(tmp_path / "sensor.dat", table)
+
+    result = bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)
+    assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
+    assert result.controls_outside_gap == 0

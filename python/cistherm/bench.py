@@ -18,6 +18,7 @@ from . import sinc2, waves
 
 SUPPLY_HALF = 0.5
 GUARD = 1e-9
+CLOCK_PERIOD = 1e-6
 
 
 @dataclass
@@ -71,10 +72,18 @@ def conversion(wave_path, data_path, cycles, vdd):
     phi2_fall = waves.crossings(time, phi2, level, rising=False)
     phi2_rise = waves.crossings(time, phi2, level, rising=True)
 
-    # the first counted cycle is the last phi1 before the integrators are released
-    released = waves.crossings(time, waves.column(table, "rst"), level, rising=False)
+    # Take the first fall that keeps rst low for a whole clock period as the release, because
+    # rst follows the supply ramp at power-up and can cross half the supply several times
+    # within a few ns.
+    rst = waves.column(table, "rst")
+    released = waves.lasting_crossings(time, rst, level, CLOCK_PERIOD, rising=False)
     if released.size == 0:
-        raise waves.WaveError(f"{wave_path}: the integrators were never released from reset")
+        falls = waves.crossings(time, rst, level, rising=False).size
+        raise waves.WaveError(
+            f"{wave_path}: the integrators were never released from reset "
+            f"(rst fell {falls} times but never stayed low for {CLOCK_PERIOD * 1e6:g} us)")
+
+    # the first counted cycle is the last phi1 before the release
     before = np.flatnonzero(phi1_rise < released[0])
     if before.size == 0:
         raise waves.WaveError(f"{wave_path}: no phi1 before the integrators are released")
@@ -98,7 +107,10 @@ def conversion(wave_path, data_path, cycles, vdd):
     sense = waves.sample(time, waves.column(table, "vsense"), ends - GUARD)
     vptat = waves.sample(time, waves.column(table, "vptat"), ends - GUARD) - sense
     vref = waves.sample(time, waves.column(table, "vref"), ends - GUARD) - sense
-    ratio = float(np.mean(vptat / vref))
+
+    # Weight cycle i by N - i, as the sinc2 does, so that a drift of the inputs over the run
+    # does not read as a converter error.
+    ratio = float(np.average(vptat / vref, weights=cycles - np.arange(cycles)))
 
     # residue at the end of the last phi2
     t_end = last_phi2_end[0] - GUARD
@@ -111,6 +123,11 @@ def conversion(wave_path, data_path, cycles, vdd):
     control_edges = np.concatenate([
         waves.crossings(time, waves.column(table, name), level, rising)
         for name in ("sel", "rst") for rising in (True, False)])
+
+    # keep the conversion's own edges, not the power-up glitches of the controls
+    window = (control_edges > starts[0] - CLOCK_PERIOD) & (
+        control_edges < last_phi2_end[0] + CLOCK_PERIOD)
+    control_edges = control_edges[window]
     if control_edges.size == 0:
         raise waves.WaveError(f"{wave_path}: no control edge at all")
     distance = waves.nearest_distance(control_edges, phase_edges)

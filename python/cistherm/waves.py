@@ -50,6 +50,17 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
+def lasting_crossings(time, signal, level, hold, rising=True):
+    """Return the crossings after which signal stays on the new side of level for at least hold.
+
+    A stay that runs to the end of the simulated time ends there.
+    """
+    onto = crossings(time, signal, level, rising)
+    back = crossings(time, signal, level, not rising)
+    stay_end = np.append(back, time[-1])[np.searchsorted(back, onto)]
+    return onto[stay_end - onto >= hold]
+
+
 def sample(time, signal, instants):
     """Return signal linearly interpolated at the given instants."""
     instants = np.asarray(instants, dtype=float)
