@@ -22,11 +22,11 @@ build/rtl/cistherm_%.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -P cistherm_cosim.CYCLES=$* -o $@ $(RTL)
 
-# one whole-circuit conversion at the typical corner, about an hour of CPU
+# one whole-circuit conversion at the typical corner and 27 C
 sim: setup rtl
-	signoff sim benches/whole_circuit.toml sensor --corner tt
+	signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27
 
-# two whole-circuit conversions at 1.08 and 1.32 V, about two hours of CPU
+# two whole-circuit conversions at 1.08 and 1.32 V, 27 C
 supply: setup rtl
 	signoff sim benches/whole_circuit.toml supply --corner tt
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor and supply benches are written, but no 200-cycle run of them has yet gone through a whole conversion, so the figures they print are not measured yet and their rows stand in ``signoff/pending`` too.
+The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor and supply benches are written but do not run in CI yet, because one 200-cycle run costs about an hour of CPU, so their rows stand in ``signoff/pending`` too. A figure that a bench prints and no row judges is not cited here as covering a finding.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - No block made the common-mode levels, and the element's ground had no port. With the adder reset to 0.7 V on both plates, the summing node fell to about 0.57 V at the strobe, below the preamplifier's headroom at ss, −40 °C.
      - Serious
      - The ``reference`` cell makes vcmi, vcmo and vcmp from one PTAT current. The element has the port ``vss_sense``. The adder's input plates are held at vcmo and its summing nodes at vcmp in φ1.
-     - The sensor bench prints ``vcmi_v``, ``vcmo_v``, ``vcmp_v``, both integrators' output common modes and ``pre_tail_v`` at every corner and temperature. The stability bench prints the reference levels and the first OTA's tail headroom.
+     - Not covered yet. The sensor bench prints ``vcmi_v``, ``vcmo_v``, ``vcmp_v``, both integrators' output common modes and ``pre_tail_v``, but no row judges them, and the bench is not in CI (``sensor_rows`` in the pending list).
    * - DR2
      - The input swap does not cancel the OTA's offset, which moves μ by 0.71·10⁻³ per millivolt.
      - Serious
      - The first OTA's input pair is sized for σ(Vos) ≤ 0.5 mV. The model is to carry the offset measured with mismatch, and to choose the R3 code on the converter's μ.
-     - The stability bench prints ``vos_mv``. The model bench that reads it is not built yet (``cistherm:spec:error_2pt`` in the pending list).
+     - Not covered yet. The stability bench prints ``vos_mv`` with no row, and the model bench that is to read it is not built (``cistherm:spec:error_2pt`` in the pending list).
    * - DR3
      - The first decision after a reset sees exactly zero input, so an unresolved comparator could put an unknown into sel and the decimator.
      - Serious
      - sel is forced to 0 in the first counted cycle, the decimator sums the applied sel, and bs is read as ``bs === 1``.
-     - ``tests/test_ctrl.py`` drives bs to x and checks sel. The sensor bench starts from power-up and compares ``data`` with its own sinc2 of the strobed bits (``data_mismatch``). The Icarus reset test of the logic row ``logic_reset`` is not built yet.
+     - ``tests/test_ctrl.py`` drives bs to x and checks sel. The row on the sensor bench's ``data_mismatch`` and the Icarus reset test of ``logic_reset`` are not built yet (``sensor_rows`` and ``cistherm:spec:logic_reset`` in the pending list).
    * - DR4
      - rst_int release and a sel change could reach the switches while a phase is on, leaving a start error of 87.5 mV in y1.
      - Serious
      - sel and rst_int pass through gap latches that are open only while φ1 and φ2 are both low. The reset acts in φ1 of the first counted cycle.
-     - The sensor bench prints ``control_edge_ns``, the shortest time from an applied control edge to a phase edge, and ``controls_in_phase``, the number of control edges that fall while a phase is on, at every corner.
+     - Not covered yet. The sensor bench prints ``control_edge_ns`` and ``controls_in_phase``, and ``tests/test_bench.py`` checks that code on a late control edge and on a power-up glitch, but no row judges the figures and the bench is not in CI (``sensor_rows`` in the pending list).
    * - DR5
      - The 25 and 125 °C trim extrapolates curvature to −40 °C, where a quadratic term leaves 4.3 times its mid-span value.
      - Serious
@@ -46,22 +46,22 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The trim range was overstated once the step limit applies, and a single-unit reference branch with a small amplifier pair gives about 2.8 % σ of μ.
      - Serious
      - A uniform 1.5 % step (±11.25 %), a reference branch of at least two units, an amplifier pair with σ(Vos) ≤ 0.5 mV, and μ at the middle code within ±10 %.
-     - The trim rows with ten mismatch seeds at every corner. The trim bench prints ``mu_mid``.
+     - The trim rows with ten mismatch seeds at every corner. No row judges the trim bench's ``mu_mid`` yet.
    * - DR8
      - With reversal the second integrator would have k2 = 1 and cross-connect to y1 while the first integrates.
      - Minor
      - The second integrator is a plain delaying integrator in its own netlist.
-     - The sensor bench's agreement of ``mu`` with the input ratio (``mu_error``).
+     - The rows ``function_typical`` and ``mu_tracking`` on the sensor bench's ``mu_error``, which stand in the pending list while the bench is not in CI.
    * - DR9
      - Shorting Ci for reset puts the OTA inputs at 0.55 V, leaving the input pair's tail about 16 mV at ss, −40 °C.
      - Minor
      - The reset ties each Ci plate to its own common mode.
-     - The sensor bench prints ``vin1_first_v``, the lowest input common mode of the first integrator in the first five cycles.
+     - Not covered yet. The sensor bench prints ``vin1_first_v``, the lowest input common mode of the first integrator in the first five cycles, with no row (``sensor_rows`` in the pending list).
    * - DR10
      - No 200-cycle run produced data or done, so the decimator was never checked against the transistor bitstream.
      - Minor
      - The logic has the parameter CYCLES, 200 in the whole-circuit benches.
-     - The sensor bench's ``data_mismatch``.
+     - Not covered yet. The row on the sensor bench's ``data_mismatch`` comes with the bench in CI (``sensor_rows`` in the pending list).
    * - DR11
      - The supply budget assumed that the Vptat and Vref output currents track, but their drains sit 0.4 V apart.
      - Minor
@@ -92,3 +92,78 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - Serious
      - One conversion runs per rising start, start is ignored while busy, and done and the data register hold until the next accepted start.
      - ``tests/test_ctrl.py`` holds start high through and after a conversion and raises it again while busy.
+
+Review of the first landed circuit
+----------------------------------
+
+A reviewer who had no part in the first transistor circuit read it and measured its faults on the schematic. The findings F1 to F12 are listed with their state. Those still open belong to closing the corners and drawing the element, and a row named "not built yet" is to come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The diode-connected sensing pair falls to 1.8 kT/q of VSD at ff and 125 °C, so ΔVGS bends differently at each corner.
+     - Serious
+     - Open. The pair is to keep VSD ≥ 6 kT/q at every corner and temperature.
+     - A trim-bench row on the pair's VSD margin, not built yet.
+   * - F2
+     - After a 25/125 °C trim with the typical corner's second-order term, the element alone reads −8.0 °C off at −40 °C at the fast corner.
+     - Serious
+     - Open. The element's μ(T) must bend alike at every corner and seed.
+     - A trim-bench row on the element residual, not built yet, and ``cistherm:spec:error_2pt``.
+   * - F3
+     - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
+     - Serious
+     - Open. The measurements and the attempts so far are in the design notes.
+     - The CPU of each run, recorded in the README, and ``cistherm:spec:function_typical`` in the pending list.
+   * - F4
+     - Figures that no row judges were cited as covering findings.
+     - Serious
+     - The table above no longer cites them. The rows on the sensor bench's figures come with the bench in CI.
+     - ``sensor_rows`` in the pending list.
+   * - F5
+     - The conversion starts before the reference and the element have settled.
+     - Serious
+     - Open.
+     - A settling row on the sensor and supply benches, not built yet.
+   * - F6
+     - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.
+     - Minor
+     - The bench weights the ratio as the sinc2 output does.
+     - ``tests/test_bench.py`` on a drifting input, which a flat mean or reversed weights fail.
+   * - F7
+     - The loop probes are ideal sources inside product cells, so ``pm_element`` cannot run on an extracted element.
+     - Minor
+     - Open.
+     - ``pm_element`` on the extracted element, with the element's layout.
+   * - F8
+     - Start-up is shown on one slow ramp only.
+     - Minor
+     - Open.
+     - Rows for a fast and a slow ramp, not built yet.
+   * - F9
+     - The element's own supply shift is 0.42 °C at tt and up to 1.4·10⁻³ in μ at the fast corner.
+     - Minor
+     - Open.
+     - A trim-bench row on the element's supply shift, not built yet, and the supply row.
+   * - F10
+     - The element's own 1/f noise takes most of the resolution row.
+     - Serious
+     - Open.
+     - A .noise row on the element, not built yet, and ``cistherm:spec:resolution``.
+   * - F11
+     - ``make sim`` ran three conversions instead of one.
+     - Minor
+     - ``make sim`` runs the sensor bench at the typical corner and 27 °C only.
+     - The README's command table.
+   * - F12
+     - At the fast corner a power-up glitch on rst was taken for the integrators' release, and the figure code stopped after a whole run.
+     - Minor
+     - The release is the first fall of rst that stays low for a clock period, and control edges are counted within the conversion only.
+     - ``tests/test_bench.py`` on a power-up glitch and on an idle control glitch next to a phase edge.

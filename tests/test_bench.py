@@ -119,10 +119,6 @@ def test_sensor_figures_of_an_ideal_conversion(tmp_path, capsys):
     assert result.ratio == pytest.approx(0.45, abs=1e-12)
     assert result.mu_residue == pytest.approx(0.45, abs=1e-9)
     assert result.data == result.own_data
-
-    # the glitch is no control edge of the conversion
-    assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
-    assert result.controls_outside_gap == 0
     assert abs(result.mu - 0.45) < 0.01
     # control edges are drawn 30 ns from the nearest phase edge
     assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)

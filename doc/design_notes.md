@@ -22,7 +22,14 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 
 **The element's resistors cost more simulation time than the modulator.** R1, R0, R2 and the fixed part of R3 were written as 358 series units. The generator now merges each untapped run into pieces of up to 27 units, each lengthened by the 0.27 µm of body that matches the heads it no longer has, so the unit ratio holds at the typical corner. The ladder's 16 tap steps stay single units. μ at the middle code moved from 0.4489 to 0.4521 at tt (trim bench), less than one step.
 
-**A 200-cycle whole-circuit run takes an hour or more of CPU, twelve to sixteen times the plan.** The circuit holds about 450 PSP transistors, and ngspice spends about 5 ms a Newton iteration loading them. With reltol = 1e-4 and gear, a clock cycle takes about 540 timepoints, and binning them by position in the period shows four clusters of about 100 at the phase edges (clock edge, early and late phase, strobe) with almost nothing in between. A looser trtol (20 or 50) cut the points but brought the failures at the clock generator's events back, and looser absolute tolerances changed nothing. Nine sensor runs and three double supply runs therefore do not fit CI's time, and `make sim` and `make supply` run them by hand until the edges are made cheaper to simulate.
+**A 200-cycle whole-circuit run takes about an hour of CPU, and the clock generator sets its step (open).** The circuit holds about 450 PSP transistors, and ngspice spends about 5 ms a Newton iteration loading them. In scratch decks cut at 20 µs (tt, 1.2 V, 27 °C, one thread), the clock generator alone, with 60 fF on each late phase and 30 fF on each early phase, took 697 accepted timepoints a microsecond, and the whole circuit took 709 in the same window, clustered at the same instants (the clock edge, the fall of the late phase and the start of the next phase). The clock generator's own events therefore set the step of the whole run. Each event costs 30 to 60 points at steps of 5 to 10 ps, and a slower edge does not help, because the step follows the charge tolerance of the small devices that switch. 300 fF more on every phase line made the run slower, not faster. Three changes were measured on the 20 µs deck and none was adopted:
+- A clock generator with fewer stages in series, whose early and late phases rise together and whose strobe stays high from the fall of φ2 to the next fall of the clock, cut the run from 413 s to 332 s, but at slow and −40 °C it stopped with "timestep too small" during the supply ramp, where the present one runs to 26.5 µs.
+- On that variant with chgtol = 3e-14 (see below), an nMOS-only tap tree, 30 transistors fewer, cut the run by 3 %.
+- On the same deck, taking sel from bs through a resistor without the logic, or holding the comparator's strobe low, changed the cost by 2 % or less, so neither XSPICE nor the comparator's decisions cost much time.
+
+With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator.
+
+**Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. Newton steps that the PSP devices cannot follow when a real clock generator switches the modulator's loads in a large time step are the likely cause. The decks keep ngspice's default chgtol and xtrtol = 3.
 
 ## Sensing element
 
