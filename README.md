@@ -68,7 +68,19 @@ Every figure below comes from the schematic: the sensing element is not drawn ye
 | clock gap, shortest and longest | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
 | early phase lead | ≥ 5 ns | 14.7 ns | fast |
 
-The whole-circuit rows (function_typical, mu_tracking, power and supply) are not met yet. The 200-cycle sensor run has not yet been made from start to end. With the first integration setting it stopped with "timestep too small" at a phase edge 45 cycles into the conversion, and with the present one it ran 67 cycles in without a stop before the test ended. One run takes over an hour of CPU, so CI does not run it yet (see the design notes). The model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
+### Whole-circuit runs outside CI
+
+One 200-cycle sensor run costs about an hour and a quarter of CPU, so CI does not run the sensor and supply benches yet, and their rows stand in `signoff/pending`. The runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, one ngspice thread each, several runs sharing the machine.
+
+| corner | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt, 1.2 V | mu_error 0.0022, 17.7 µW | mu_error 0.0028, 22.6 µW | mu_error 0.0041, 30.2 µW |
+| slow, ss, 1.08 V | stopped at 26.5 µs, "timestep too small" | stopped at 116.6 µs, "timestep too small" | mu_error 0.0030, 23.9 µW |
+| fast, ff, 1.32 V | stopped at 193.5 µs, "timestep too small" | mu_error 0.0033, 28.5 µW | mu_error 0.0044, 37.7 µW |
+
+mu_error is \|μ − Vptat/Vref\| of the converter's own inputs (limit 0.015 for function_typical and mu_tracking), and the power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C). Every run that went through gave data equal to the bench's own sinc2 of the strobed bits and no control edge inside a phase. The three stops fall at the same instants, to 0.1 µs, as in the runs made for the review of the first landed circuit, so they are deterministic. In every run the first integrator's input common mode started between 0.16 and 0.35 V. At tt and 27 °C it reached 0.60 V only after 80 µs, because the reference was still settling when the conversion began (see the design notes).
+
+At tt and 27 °C the residue-corrected μ was 0.45196 against a weighted input ratio of 0.45482. The supply bench has not been run through, and the model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
 
 ## Tools and commands
 
@@ -76,8 +88,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); a full run has not been made yet, as the Results section says |
-| `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`) |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`), in about an hour and a quarter of CPU |
+| `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`), in about two and a half hours of CPU; it has not been run through yet |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
 | `python3 tools/gen_element.py` | rewrites `cells/element.spice` from the sizes in the script |
@@ -90,11 +102,10 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 |---|---|---|
 | `signoff run signoff/cistherm.toml`, 2026-12-19 | 32 min | 5 min 9 s |
 | `.ci/run` in a clean clone, 2026-12-19 | 35 min | 5 min 27 s |
-| one 200-cycle sensor run at tt, one core | about 80 min, from the 30 min that the first 80 µs of the 214 µs run took | |
+| one 200-cycle sensor run (tt at −40, 27 and 125 °C, slow at 125 °C, fast at 27 and 125 °C), `signoff sim` of 2026-12-20, six to eight runs sharing the machine | 80 to 85 min each | about 95 to 105 min |
 
-The plan allows 5 minutes for a sensor run and about 25 minutes for CI. The whole-circuit run misses that by about sixteen times, which the design notes explain.
-
+A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget about four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.

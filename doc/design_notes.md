@@ -8,7 +8,7 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 
 **No reset at time zero in Icarus.** A reset that is low from a variable's declaration gives no falling edge, so the registers stayed unknown. The handshake test drives rst_n low from an initial block, as the pin is at power-up.
 
-**The whole-circuit run took six times too many timepoints.** ngspice lowers trtol to 1 for a circuit with XSPICE devices, which gave about 1,000 timepoints a clock cycle. The whole-circuit decks first set `xtrtol=7`, the usual trtol, which cut that several times over with the same reltol of 1e-4. They now use 3, as the note on the open stop below explains.
+**The whole-circuit run took six times too many timepoints.** ngspice lowers trtol to 1 for a circuit with XSPICE devices, which gave about 1,000 timepoints a clock cycle. The whole-circuit decks first set `xtrtol=7`, the usual trtol, which cut that several times over with the same reltol of 1e-4. They now use 3, as the note on the stops below explains.
 
 **Idle integrators saturated and stopped the transient.** Before a conversion the logic holds sel at 0, so the first integrator added Vptat every cycle and both integrators ran into their rails within five cycles of power-up. A few cycles later ngspice stopped with "timestep too small" at a phase edge, with or without the logic in the circuit, and the first reset then dumped the saturated capacitors' charge into vcmo (0.27 V instead of 0.55 V). The logic now holds rst_int high while idle and releases the integrators at the falling edge of the first counted cycle, after its φ1, and resets them again after the last cycle. rst_int is a single falling-edge register, so the release is glitch-free. The same run with the integrators held in reset went through 30 µs without a failure.
 
@@ -16,7 +16,7 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 
 **The clock generator's detectors stopped the transient.** The release and hold detectors are weak long-channel inverters read from slow RC ramps. In the whole circuit, each time one of them started to switch, ngspice cut its step below its minimum, one eleventh decade under the maximum step, and stopped. Standard-cell-sized detectors failed the same way. About 20 fF of cap_cmim on each detector output slows the edge enough, and 25 µs of the whole circuit then ran clean. The gap grew from 80 to 88 ns at tt (clocks bench).
 
-**The 200-cycle sensor run has not gone through yet (open).** With the two fixes above, the run at tt went through power-up and 45 cycles of the conversion and stopped with "timestep too small" at 57.6 µs, as the free2 detector started the next φ1. At that point the comparator had decided, sel had changed inside the gap and the gap latch was still open, so the step collapses as φ1e begins to rise and connects the sampling switches to the references. With a 5 ns maximum step the same circuit ran 25 µs clean, but at about 570 points a cycle, which would make one run several hours long. The cause is not found yet. With xtrtol = 3 instead of 7 the same deck ran 80 µs, 67 cycles into the conversion, without a stop, at about 690 points a cycle, and the decks now use 3. A full 214 µs run at that setting, about 80 minutes of CPU, has not been made yet, so the whole-circuit rows stay open.
+**The 200-cycle sensor run stops at three of nine points (open).** At xtrtol = 7 the run at tt stopped with "timestep too small" at 57.6 µs, as the free2 detector started the next φ1, and a 5 ns maximum step ran clean but at about 570 points a cycle. With xtrtol = 3 the full 214 µs run went through at tt at −40, 27 and 125 °C, at slow and 125 °C and at fast and 27 and 125 °C. It still stops at slow and −40 °C (26.5 µs), slow and 27 °C (116.6 µs) and fast and −40 °C (193.5 µs), at the same instants in every run, so the stops are deterministic. At slow and −40 °C ngspice needed about 7.6 Newton iterations a timepoint before the stop, against 3.7 at tt. The cause is not found yet (see the notes on cost and tolerances below).
 
 **ngspice kept its step below the print step.** Without a maximum step, ngspice limits the step to the print step, so `tran 5n` took about 200 points a clock cycle where the edges alone need about 100. The whole-circuit decks print at 100 ns.
 
@@ -30,6 +30,8 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator.
 
 **Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. Newton steps that the PSP devices cannot follow when a real clock generator switches the modulator's loads in a large time step are the likely cause. The decks keep ngspice's default chgtol and xtrtol = 3.
+
+**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`make sim`), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point.
 
 ## Sensing element
 
