@@ -51,7 +51,7 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-Every figure below comes from the schematic: the sensing element is not drawn yet. The run is `signoff run signoff/cistherm.toml` of 2026-12-19 (the CI configuration), over the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and over ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
+Every figure below comes from the schematic: the sensing element is not drawn yet. The run is `signoff run signoff/cistherm.toml` (the CI configuration) in `.ci/run` on a clean clone of 2026-12-20, which repeated the figures of 2026-12-19, over the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and over ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -102,6 +102,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 |---|---|---|
 | `signoff run signoff/cistherm.toml`, 2026-12-19 | 32 min | 5 min 9 s |
 | `.ci/run` in a clean clone, 2026-12-19 | 35 min | 5 min 27 s |
+| `.ci/run` in a clean clone, 2026-12-20 | 34 min | 5 min 19 s |
 | one 200-cycle sensor run (tt at −40, 27 and 125 °C, slow at 125 °C, fast at 27 and 125 °C), `signoff sim` of 2026-12-20, six to eight runs sharing the machine | 80 to 85 min each | about 95 to 105 min |
 
 A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget about four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
