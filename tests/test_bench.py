@@ -19,29 +19,13 @@ def pulse(time, rise, fall, edge=2e-9):
     return VDD * (up - down)
 
 
-def convert_drifting(vptat, vref, k1=sinc2.K1, k2=sinc2.K2):
-    """Return (sel, y1, y2) of the ideal modulator given a new vptat in every cycle."""
-    sel = np.zeros(len(vptat), dtype=np.int64)
-    y1 = 0.0
-    y2 = 0.0
-    decision = 0
-    for k, value in enumerate(vptat):
-        sel[k] = decision if k > 0 else 0
-        y1, y2 = y1 + k1 * (value - sel[k] * vref), y2 + k2 * y1
-        decision = 1 if 2 * k2 * y1 + y2 > 0 else 0
-    return sel, y1, y2
-
-
 def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, late_sel=False,
                      drift=0.0):
     """Write a waveform and data file of an ideal conversion, as the deck lays them out.
 
     drift is the change of vptat from one cycle's end of phi1 to the next, in volts.
     """
-    if drift:
-        sel, y1_end, y2_end = convert_drifting(vptat + drift * np.arange(cycles), vref)
-    else:
-        sel, y1_end, y2_end = modulator.convert(vptat, vref, cycles)
+    sel, y1_end, y2_end = modulator.convert(vptat + drift * np.arange(cycles), vref, cycles)
     total = idle + cycles + 2
     time = np.arange(0, total * PERIOD, 2e-9)
     first_sample = idle * PERIOD + 440e-9
