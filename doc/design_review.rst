@@ -76,7 +76,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The planted-fault CPU time was undercounted, and a conversion had 1025 cycles.
      - Minor
      - The CPU table was corrected, and the reset moved into φ1 of the first counted cycle.
-     - ``tests/test_ctrl.py`` checks that a conversion of CYCLES cycles gives the double sum with the first cycle at 0. The CI time is recorded in the README.
+     - ``tests/test_ctrl.py`` checks that a conversion of CYCLES cycles gives the double sum with the first cycle at 0. No row judges the CI time, which the README records by run.
    * - R1
      - OTA gain, settling, offset and leakage simulated at one temperature per corner look constant to the model, so the offset fit removes an error that the real trim turns into a wrong gain. Leakage of +4 °C at 125 °C only would leave 2.5 °C at −40 °C.
      - Serious
@@ -121,7 +121,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
      - Open. The measurements and the attempts so far are in the design notes.
-     - The CPU of each run, recorded in the README, and ``cistherm:spec:function_typical`` in the pending list.
+     - ``function_typical`` and ``mu_tracking``, which can run in CI only once a run fits its budget (pending). No row judges the CPU of a run, which the README records by run.
    * - F4
      - Figures that no row judges were cited as covering findings.
      - Serious
@@ -161,7 +161,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - ``make sim`` ran three conversions instead of one.
      - Minor
      - ``make sim`` runs the sensor bench at the typical corner and 27 °C only.
-     - The README's command table.
+     - No row. The ``sim`` target of the Makefile names the one point, and its command ran one conversion on 2026-12-20.
    * - F12
      - At the fast corner a power-up glitch on rst was taken for the integrators' release, and the figure code stopped after a whole run.
      - Minor
