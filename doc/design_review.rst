@@ -120,7 +120,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F3
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
-     - Open. The measurements and the attempts so far are in the design notes.
+     - Open. Each stop is one Newton step that diverges, which ngspice cannot back out of with the kit's OSDI models, and a tighter xtrtol of 2 let a 30 µs cut pass the slow stop. A candidate clock generator with two shared ramps cut a full run at tt to about an hour of CPU, but failed ``function_typical``, so it is not adopted. The measurements and every attempt are in the design notes.
      - ``function_typical`` and ``mu_tracking``, which can run in CI only once a run fits its budget (pending). No row judges the CPU of a run, which the README records by run.
    * - F4
      - Figures that no row judges were cited as covering findings.
@@ -130,7 +130,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F5
      - The conversion starts before the reference and the element have settled.
      - Serious
-     - Open.
+     - Open. At 13 µs vcmi is still about 230 mV low at tt and slow, and at fast Vptat is 103 mV low. Smaller decoupling alone does not help in the whole circuit, where the modulator loads the reference (design notes).
      - A settling row on the sensor and supply benches, not built yet.
    * - F6
      - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.
@@ -167,3 +167,33 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - Minor
      - The release is the first fall of rst that stays low for a clock period, and control edges are counted within the conversion only.
      - ``tests/test_bench.py`` on a power-up glitch and on an idle control glitch next to a phase edge.
+
+Review of the candidate clock generator
+---------------------------------------
+
+A clock generator with two shared RC ramps and no detectors was built in a scratch tree to cut the whole-circuit cost (design notes). A reviewer who had no part in it read the specification, the plan and its netlist, and checked it at tt only. Full runs at tt then failed ``function_typical``, so the cell was not adopted, and these findings stand for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The gap and the early lead now depend on the phase load. With the modulator's counted switch gates instead of the clocks bench's 1 pF, the gap at tt falls from 68 to 61.5 ns and the lead from 20.1 to 12.5 ns, and scaling to the fast corner gives about 42.5 ns and 7.5 ns against 40 and 5 ns.
+     - Serious
+     - Load the clocks bench with the modulator's own switch network, or start each phase from the other's released late phase again.
+     - None while the cell is not adopted. ``clock_gap_min`` and ``clock_early`` would cover it once the clocks bench carries the real load.
+   * - C2
+     - phi2 and phi2e rise in 17 to 31 ns, so the gap measured at half the supply overstates the time in which no switch conducts (57 ns at 0.3 V from each rail against 68 ns at tt).
+     - Minor
+     - Give every phase line a sharp edge through an inverter pair, or measure the gap at the switch thresholds.
+     - None while the cell is not adopted.
+   * - C3
+     - With real loads the cell draws 2.6 µW at tt, 1.6 µW of it crowbar current in the weak holding devices and the inverters that read slow edges, against the plan's 2.0 µW for the clock generator, gap latches and switch drivers together (the landed cell draws 2.8 µW).
+     - Minor
+     - Lengthen the short holding devices, or set the budget line from a measurement with real loads.
+     - None while the cell is not adopted. ``power`` judges the whole IP only.

@@ -78,7 +78,7 @@ One 200-cycle sensor run costs about an hour and a quarter of CPU, so CI does no
 | slow, ss, 1.08 V | stopped at 26.5 µs, "timestep too small" | stopped at 116.6 µs, "timestep too small" | mu_error 0.0030, 23.9 µW |
 | fast, ff, 1.32 V | stopped at 193.5 µs, "timestep too small" | mu_error 0.0033, 28.5 µW | mu_error 0.0044, 37.7 µW |
 
-mu_error is \|μ − Vptat/Vref\| of the converter's own inputs (limit 0.015 for function_typical and mu_tracking), and the power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C). Every run that went through gave data equal to the bench's own sinc2 of the strobed bits and no control edge inside a phase. The three stops fall at the same instants, to 0.1 µs, as in the runs made for the review of the first landed circuit, so they are deterministic. In every run the first integrator's input common mode started between 0.16 and 0.35 V. At tt and 27 °C it reached 0.60 V only after 80 µs, because the reference was still settling when the conversion began (see the design notes).
+mu_error is \|μ − Vptat/Vref\| of the converter's own inputs (limit 0.015 for function_typical and mu_tracking), and the power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C). Every run that went through gave data equal to the bench's own sinc2 of the strobed bits and no control edge inside a phase. The three stops fall at the same instants, to 0.1 µs, as in the runs made for the review of the first landed circuit, so they are deterministic. Each is one Newton step that diverged, which ngspice cannot back out of with the kit's OSDI models, as the design notes explain. In every run the first integrator's input common mode started between 0.16 and 0.35 V. At tt and 27 °C it reached 0.60 V only after 80 µs, because the reference was still settling when the conversion began (see the design notes).
 
 At tt and 27 °C the residue-corrected μ was 0.45196 against a weighted input ratio of 0.45482. The supply bench has not been run through, and the model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
 
@@ -109,4 +109,4 @@ A 200-cycle run must take 20 minutes or less of CPU on one core at every corner,
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. A candidate clock generator and a tighter xtrtol, measured in scratch runs and described in the design notes, are the next step. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.

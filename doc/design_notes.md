@@ -16,7 +16,7 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 
 **The clock generator's detectors stopped the transient.** The release and hold detectors are weak long-channel inverters read from slow RC ramps. In the whole circuit, each time one of them started to switch, ngspice cut its step below its minimum, one eleventh decade under the maximum step, and stopped. Standard-cell-sized detectors failed the same way. About 20 fF of cap_cmim on each detector output slows the edge enough, and 25 µs of the whole circuit then ran clean. The gap grew from 80 to 88 ns at tt (clocks bench).
 
-**The 200-cycle sensor run stops at three of nine points (open).** At xtrtol = 7 the run at tt stopped with "timestep too small" at 57.6 µs, as the free2 detector started the next φ1, and a 5 ns maximum step ran clean but at about 570 points a cycle. With xtrtol = 3 the full 214 µs run went through at tt at −40, 27 and 125 °C, at slow and 125 °C and at fast and 27 and 125 °C. It still stops at slow and −40 °C (26.5 µs), slow and 27 °C (116.6 µs) and fast and −40 °C (193.5 µs), at the same instants in every run, so the stops are deterministic. At slow and −40 °C ngspice needed about 7.6 Newton iterations a timepoint before the stop, against 3.7 at tt. The cause is not found yet (see the notes on cost and tolerances below).
+**The 200-cycle sensor run stops at three of nine points (open).** At xtrtol = 7 the run at tt stopped with "timestep too small" at 57.6 µs, as the free2 detector started the next φ1, and a 5 ns maximum step ran clean but at about 570 points a cycle. With xtrtol = 3 the full 214 µs run went through at tt at −40, 27 and 125 °C, at slow and 125 °C and at fast and 27 and 125 °C. It still stops at slow and −40 °C (26.5 µs), slow and 27 °C (116.6 µs) and fast and −40 °C (193.5 µs), at the same instants in every run, so the stops are deterministic. At slow and −40 °C ngspice needed about 7.6 Newton iterations a timepoint before the stop, against 3.7 at tt. The mechanism is in the next note.
 
 **ngspice kept its step below the print step.** Without a maximum step, ngspice limits the step to the print step, so `tran 5n` took about 200 points a clock cycle where the edges alone need about 100. The whole-circuit decks print at 100 ns.
 
@@ -27,11 +27,15 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 - On that variant with chgtol = 3e-14 (see below), an nMOS-only tap tree, 30 transistors fewer, cut the run by 3 %.
 - On the same deck, taking sel from bs through a resistor without the logic, or holding the comparator's strobe low, changed the cost by 2 % or less, so neither XSPICE nor the comparator's decisions cost much time.
 
-With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator.
+With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator. Four attempts at the budget are recorded so far: the deck's tolerances (xtrtol, trap, reltol, chgtol and a maximum step), the variant clock generator above, the nMOS-only tap tree, and the two-ramp clock generator in the section on the clock generator. The best full runs, 60 to 64 CPU-minutes at tt with the two-ramp cell, failed the function, so the landed design's 76 to 85 CPU-minutes stand.
 
-**Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. Newton steps that the PSP devices cannot follow when a real clock generator switches the modulator's loads in a large time step are the likely cause. The decks keep ngspice's default chgtol and xtrtol = 3.
+**Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. The decks keep ngspice's default chgtol and xtrtol = 3.
 
-**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point.
+**Every stop is one diverged Newton step that ngspice cannot back out of (open).** A scratch copy of the sensor deck at chgtol = 1e-12 stops at 1.86 µs at tt, so it served for the search. With ngspice's debug output on, every node was NaN from the failing step on, and the last timepoint took 1,313 iterations, about 100 at each of the thirteen step cuts. ngspice's source (dctran.c and the OSDI loader osdiload.c) shows why a cut does not help: OSDI devices, which are all of the kit's transistors and rppd resistors, are evaluated at the solver's previous iterate with no predicted values, and a rejected step leaves that iterate in place, so each retry starts from the diverged solution. With built-in models, the retry would start from a prediction off the last accepted point. A stop therefore needs only one Newton step that runs away, and the chance of that grows with the step that enters a sharp event, which is why every looser tolerance stops sooner. Bisection on the stripped copy (logic, OTAs, adder, comparator and second integrator removed, integrators held in reset) kept the stop until either the first integrator's virtual-ground switches or its input switches were removed, and then it ran 20 µs clean. The sampling capacitors' plates float in every gap with a few femtofarads to ground, so the first iterate of a large step can throw them far. 10 fF on each plate removed the stop in the stripped copy, but in the whole circuit even 20 fF only moved it (to 6.5 µs at chgtol = 1e-12, and to 19.6 µs at slow and −40 °C with the landed tolerances, where the unchanged deck stops at 26.5 µs), so other weakly anchored nodes remain. At slow and −40 °C a 5 ns maximum step moved the stop to 32.5 µs at about ten Newton iterations a point, and xtrtol = 7 with a 5 or 10 ns maximum step stopped within 6 µs. No capacitance was added to the cells for this, because the plates' real parasitics are a few femtofarads.
+
+A tighter tolerance did what the capacitance did not. At slow and −40 °C, the same 30 µs cut with xtrtol = 2 ran through in 114,350 Newton iterations, and with xtrtol = 1 in 137,031, where xtrtol = 3 stops at 26.5 µs after 186,142. The smaller steps need about five iterations a point instead of eleven, so the tighter setting is even cheaper at that corner, while at tt it costs 10 % more (74,894 against 67,761 iterations for 20 µs). These cuts end at 30 µs, so they do not show whether the later stops (slow and 27 °C at 116.6 µs, fast and −40 °C at 193.5 µs) go as well, and the decks stay at xtrtol = 3 until full runs show it.
+
+**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit, 40 µs scratch runs at tt moved the capacitors' size much less: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. Something in the modulator loads the reference while the integrators are held in reset, and the switched capacitors kick it by tens of millivolts every cycle, so the reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now.
 
 ## Sensing element
 
@@ -64,6 +68,16 @@ With ideal phases and the integrators held in reset, the circuit still needed ab
 **The CMFB node had no DC operating point in AC analysis.** The node holds only capacitors, so the operating point rested on gate leakage and the outputs sat at 0.17 V. The stability bench pulls the node towards its switched-capacitor steady state through 33 MΩ, which is the average effect of refreshing the CMFB capacitors at 1 MHz.
 
 ## Clock generator, switches, preamplifier and comparator
+
+**A clock generator with two shared ramps and no detectors (candidate, not adopted).** A scratch copy of the clock generator was built to cut the events per half period. One RC node on the clock pin (hold, 103 kΩ and 121 fF) and a three-section RC ladder from it (rel) are read directly by four stacked gates, which drive phi1eb, phi1b, phi2e and phi2, and an inv_2 makes each complement. Early and late phases rise together, and strobe is inv(phi2), so the comparator resets in a cluster that occurs anyway. The clocks bench gives gaps of 68 to 79 ns at tt, 91 to 110 ns at slow and 47 to 56 ns at fast, early leads of 12 to 35 ns, comp_ok and latch_ok of 1, and 9.6 to 20.2 µW against 10.7 to 20.3 µW for the landed cell. The clock generator alone takes 447 accepted points a microsecond instead of 697. In 20 µs whole-circuit cuts at tt it needs 45,960 Newton iterations at xtrtol = 3 (67,761 with the landed cell), 51,141 at xtrtol = 2 and 38,207 at xtrtol = 7. At slow and −40 °C it still stops at xtrtol = 3 (29.0 µs) but runs 30 µs clean at xtrtol = 2 in 79,014 iterations, and at fast and −40 °C it ran 20 µs clean at xtrtol = 3. The gap is now timed from the clock edge through the ladder, so heavier phase loads shorten it, and strobe stays high for about 570 ns instead of 90 ns. Full 200-cycle runs of a scratch tree with this cell and xtrtol = 2 (`signoff sim benches/whole_circuit.toml sensor` at tt, 2026-12-20, schematic) took 60 to 64 CPU-minutes at −40, 27 and 125 °C, against 76 to 85 for the landed cell, and failed the function. mu_error was 0.0151, 0.0155 and 0.0168, over the 0.015 limit at all three. The converter's μ stayed at 0.4524, as with the landed cell (0.4520), but the ratio of the element's outputs at the end of φ1 rose to 0.4679 from 0.4548, so the new phases disturb Vptat and Vref. Its review (see the design review) found that the 1 pF on every line of the clocks bench hides a shorter gap and lead under the modulator's real load, and that phi2 and phi2e now rise in 17 to 31 ns, so the switches on both sides of a sampling capacitor can conduct at once during those edges. The cell is therefore not adopted. The failures met while building it were these:
+- Every extra gate in series costs one more sharp transition and about 15 to 30 points, so an added detector and nand for phase 1, and clamps that reset each ramp after use, made it dearer.
+- Strobe falling at the start of phase 1 added the comparator's reset to the busiest cluster, 114 points against 89 with strobe = inv(phi2).
+- Early and late gates with different stack orders switched 7 to 10 ns apart, and at fast the late phase rose 2.2 ns before the early one. Both gates of a pair now have the same stack order, with the late gate's rel device 4 to 7 % narrower.
+- Short weak holding devices conducted through the 20 to 27 ns ramps at fast and added 24 µW. At 0.3/2 µm the thresholds moved near Vt and the fast gap fell to 39 ns, so the release became a three-section ladder with a steeper crossing.
+- With 1 pF on every phase line the longest gap was 129.8 ns at slow, so the ladder capacitors were made smaller (110 ns).
+- inv_4 complement drivers drew 4 to 6 µW of crowbar current at fast while their inputs ramped, so they are inv_2.
+
+**The landed clock generator is over its share of the power budget.** With the modulator's counted switch gates as load, its review measured 2.79 µW for the landed cell at tt, 1.2 V and 27 °C, against the plan's 2.0 µW for the clock generator, gap latches and switch drivers together. The whole IP's power row is not at risk (22.6 µW at the same point), and no row judges the share.
 
 **Transmission gate on-resistance.** At 0.5u/1u, Ron was 275 kΩ at 0.55 V at the slow corner, 27 ns with 100 fF. The gate was widened to 1.5u/3u, which gives 70 kΩ there.
 
