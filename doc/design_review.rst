@@ -120,7 +120,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F3
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
-     - Open. Each stop is one Newton step that diverges, which ngspice cannot back out of with the kit's OSDI models, and a tighter xtrtol of 2 let a 30 µs cut pass the slow stop. A candidate clock generator with two shared ramps cut a full run at tt to about an hour of CPU, but failed ``function_typical``, so it is not adopted. The measurements and every attempt are in the design notes.
+     - Open. Each stop is one Newton step that diverges, which ngspice cannot back out of with the kit's OSDI models, and a tighter xtrtol of 2 let a 30 µs cut pass the slow stop but stopped the fast corner at −40 °C after 5.5 µs. A candidate clock generator with two shared ramps cut a full run at tt to about an hour of CPU, but failed ``function_typical``, so it is not adopted. The measurements and every attempt are in the design notes.
      - ``function_typical`` and ``mu_tracking``, which can run in CI only once a run fits its budget (pending). No row judges the CPU of a run, which the README records by run.
    * - F4
      - Figures that no row judges were cited as covering findings.

@@ -110,4 +110,4 @@ A 200-cycle run must take 20 minutes or less of CPU on one core at every corner,
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. A candidate clock generator and a tighter xtrtol, measured in scratch runs and described in the design notes, are the next step. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. The design notes describe the scratch runs so far, including a candidate clock generator that failed the function and a tighter xtrtol that moved the stops without removing them. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.

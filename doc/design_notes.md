@@ -31,11 +31,11 @@ With ideal phases and the integrators held in reset, the circuit still needed ab
 
 **Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. The decks keep ngspice's default chgtol and xtrtol = 3.
 
-**Every stop is one diverged Newton step that ngspice cannot back out of (open).** A scratch copy of the sensor deck at chgtol = 1e-12 stops at 1.86 µs at tt, so it served for the search. With ngspice's debug output on, every node was NaN from the failing step on, and the last timepoint took 1,313 iterations, about 100 at each of the thirteen step cuts. ngspice's source (dctran.c and the OSDI loader osdiload.c) shows why a cut does not help: OSDI devices, which are all of the kit's transistors and rppd resistors, are evaluated at the solver's previous iterate with no predicted values, and a rejected step leaves that iterate in place, so each retry starts from the diverged solution. With built-in models, the retry would start from a prediction off the last accepted point. A stop therefore needs only one Newton step that runs away, and the chance of that grows with the step that enters a sharp event, which is why every looser tolerance stops sooner. Bisection on the stripped copy (logic, OTAs, adder, comparator and second integrator removed, integrators held in reset) kept the stop until either the first integrator's virtual-ground switches or its input switches were removed, and then it ran 20 µs clean. The sampling capacitors' plates float in every gap with a few femtofarads to ground, so the first iterate of a large step can throw them far. 10 fF on each plate removed the stop in the stripped copy, but in the whole circuit even 20 fF only moved it (to 6.5 µs at chgtol = 1e-12, and to 19.6 µs at slow and −40 °C with the landed tolerances, where the unchanged deck stops at 26.5 µs), so other weakly anchored nodes remain. At slow and −40 °C a 5 ns maximum step moved the stop to 32.5 µs at about ten Newton iterations a point, and xtrtol = 7 with a 5 or 10 ns maximum step stopped within 6 µs. No capacitance was added to the cells for this, because the plates' real parasitics are a few femtofarads.
+**Every stop is one diverged Newton step that ngspice cannot back out of (open).** A scratch copy of the sensor deck at chgtol = 1e-12 stops at 1.86 µs at tt, so it served for the search. With ngspice's debug output on, every node was NaN from the failing step on, and the last timepoint took 1,313 iterations, about 100 at each of the thirteen step cuts. ngspice's source (dctran.c and the OSDI loader osdiload.c) shows why a cut does not help: OSDI devices, which are all of the kit's transistors and rppd resistors, are evaluated at the solver's previous iterate with no predicted values, and a rejected step leaves that iterate in place, so each retry starts from the diverged solution. With built-in models, the retry would start from a prediction off the last accepted point. A stop therefore needs only one Newton step that runs away, and the chance of that should grow with the step that enters a sharp event, which fits every looser tolerance stopping sooner. Bisection on the stripped copy (logic, OTAs, adder, comparator and second integrator removed, integrators held in reset) kept the stop until either the first integrator's virtual-ground switches or its input switches were removed, and then it ran 20 µs clean. The sampling capacitors' plates float in every gap with a few femtofarads to ground, so the first iterate of a large step can throw them far. 10 fF on each plate removed the stop in the stripped copy, but in the whole circuit even 20 fF only moved it (to 6.5 µs at chgtol = 1e-12, and to 19.6 µs at slow and −40 °C with the landed tolerances, where the unchanged deck stops at 26.5 µs), so other weakly anchored nodes remain. At slow and −40 °C a 5 ns maximum step moved the stop to 32.5 µs at about ten Newton iterations a point, and xtrtol = 7 with a 5 or 10 ns maximum step stopped within 6 µs. No capacitance was added to the cells for this, because the plates' real parasitics are a few femtofarads.
 
-A tighter tolerance did what the capacitance did not. At slow and −40 °C, the same 30 µs cut with xtrtol = 2 ran through in 114,350 Newton iterations, and with xtrtol = 1 in 137,031, where xtrtol = 3 stops at 26.5 µs after 186,142. The smaller steps need about five iterations a point instead of eleven, so the tighter setting is even cheaper at that corner, while at tt it costs 10 % more (74,894 against 67,761 iterations for 20 µs). These cuts end at 30 µs, so they do not show whether the later stops (slow and 27 °C at 116.6 µs, fast and −40 °C at 193.5 µs) go as well, and the decks stay at xtrtol = 3 until full runs show it.
+A tighter tolerance did what the capacitance did not. At slow and −40 °C, the same 30 µs cut with xtrtol = 2 ran through in 114,350 Newton iterations, and with xtrtol = 1 in 137,031, where xtrtol = 3 stops at 26.5 µs after 186,142. The smaller steps need about five iterations a point instead of eleven, so the tighter setting is even cheaper at that corner, while at tt it costs 10 % more (74,894 against 67,761 iterations for 20 µs). It is no cure, though. At fast and −40 °C the same deck with xtrtol = 2 stopped at 5.5 µs, where xtrtol = 3 runs to 193.5 µs, so a tighter tolerance moves the stops rather than removing them, and the decks stay at xtrtol = 3.
 
-**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit, 40 µs scratch runs at tt moved the capacitors' size much less: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. Something in the modulator loads the reference while the integrators are held in reset, and the switched capacitors kick it by tens of millivolts every cycle, so the reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now.
+**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now.
 
 ## Sensing element
 
