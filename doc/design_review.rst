@@ -171,7 +171,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
 Review of the candidate clock generator
 ---------------------------------------
 
-A clock generator with two shared RC ramps and no detectors was built in a scratch tree to cut the whole-circuit cost (design notes). A reviewer who had no part in it read the specification, the plan and its netlist, and checked it at tt only. Full runs at tt then failed ``function_typical``, so the cell was not adopted, and these findings stand for the next attempt.
+A clock generator with two shared RC ramps and no detectors was built in a scratch tree to cut the whole-circuit cost (design notes). A reviewer who had no part in it read the specification, the plan and its netlist, and checked it in scratch decks on the schematic at tt only. Full runs at tt then failed ``function_typical``, so the cell was not adopted, and these findings stand for the next attempt.
 
 .. list-table::
    :header-rows: 1

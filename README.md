@@ -103,7 +103,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | `signoff run signoff/cistherm.toml`, 2026-12-19 | 32 min | 5 min 9 s |
 | `.ci/run` in a clean clone, 2026-12-19 | 35 min | 5 min 27 s |
 | `.ci/run` in a clean clone, 2026-12-20 | 34 min | 5 min 19 s |
-| `.ci/run` in a clean clone of the design-notes update, 2026-12-20 | 32 min | 5 min 4 s |
+| `.ci/run` in a clean clone of 5670afb, 2026-12-20 | 32 min | 5 min 4 s |
+| `.ci/run` in a clean clone of b85c606, 2026-12-20 | 30 min | 4 min 34 s |
 | one 200-cycle sensor run (tt at −40, 27 and 125 °C, slow at 125 °C, fast at 27 and 125 °C), `signoff sim` of 2026-12-20, six to eight runs sharing the machine | 76 to 85 min each | about 95 to 105 min |
 
 A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget about four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.

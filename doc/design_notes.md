@@ -69,7 +69,7 @@ A tighter tolerance did what the capacitance did not. At slow and −40 °C, the
 
 ## Clock generator, switches, preamplifier and comparator
 
-**A clock generator with two shared ramps and no detectors (candidate, not adopted).** A scratch copy of the clock generator was built to cut the events per half period. One RC node on the clock pin (hold, 103 kΩ and 121 fF) and a three-section RC ladder from it (rel) are read directly by four stacked gates, which drive phi1eb, phi1b, phi2e and phi2, and an inv_2 makes each complement. Early and late phases rise together, and strobe is inv(phi2), so the comparator resets in a cluster that occurs anyway. The clocks bench gives gaps of 68 to 79 ns at tt, 91 to 110 ns at slow and 47 to 56 ns at fast, early leads of 12 to 35 ns, comp_ok and latch_ok of 1, and 9.6 to 20.2 µW against 10.7 to 20.3 µW for the landed cell. The clock generator alone takes 447 accepted points a microsecond instead of 697. In 20 µs whole-circuit cuts at tt it needs 45,960 Newton iterations at xtrtol = 3 (67,761 with the landed cell), 51,141 at xtrtol = 2 and 38,207 at xtrtol = 7. At slow and −40 °C it still stops at xtrtol = 3 (29.0 µs) but runs 30 µs clean at xtrtol = 2 in 79,014 iterations, and at fast and −40 °C it ran 20 µs clean at xtrtol = 3. The gap is now timed from the clock edge through the ladder, so heavier phase loads shorten it, and strobe stays high for about 570 ns instead of 90 ns. Full 200-cycle runs of a scratch tree with this cell and xtrtol = 2 (`signoff sim benches/whole_circuit.toml sensor` at tt, 2026-12-20, schematic) took 60 to 64 CPU-minutes at −40, 27 and 125 °C, against 76 to 85 for the landed cell, and failed the function. mu_error was 0.0151, 0.0155 and 0.0168, over the 0.015 limit at all three. The converter's μ stayed at 0.4524, as with the landed cell (0.4520), but the ratio of the element's outputs at the end of φ1 rose to 0.4679 from 0.4548, so the new phases disturb Vptat and Vref. Its review (see the design review) found that the 1 pF on every line of the clocks bench hides a shorter gap and lead under the modulator's real load, and that phi2 and phi2e now rise in 17 to 31 ns, so the switches on both sides of a sampling capacitor can conduct at once during those edges. The cell is therefore not adopted. The failures met while building it were these:
+**A clock generator with two shared ramps and no detectors (candidate, not adopted).** A scratch copy of the clock generator was built to cut the events per half period. One RC node on the clock pin (hold, 103 kΩ and 121 fF) and a three-section RC ladder from it (rel) are read directly by four stacked gates, which drive phi1eb, phi1b, phi2e and phi2, and an inv_2 makes each complement. Early and late phases rise together, and strobe is inv(phi2), so the comparator resets in a cluster that occurs anyway. The clocks bench (`signoff sim signoff/cistherm.toml clocks` in the scratch tree at each corner, schematic) gives gaps of 68 to 79 ns at tt, 91 to 110 ns at slow and 47 to 56 ns at fast, early leads of 12 to 35 ns, comp_ok and latch_ok of 1, and 9.6 to 20.2 µW against 10.7 to 20.3 µW for the landed cell. The clock generator alone takes 447 accepted points a microsecond instead of 697. In 20 µs whole-circuit cuts at tt it needs 45,960 Newton iterations at xtrtol = 3 (67,761 with the landed cell), 51,141 at xtrtol = 2 and 38,207 at xtrtol = 7. At slow and −40 °C it still stops at xtrtol = 3 (29.0 µs) but runs 30 µs clean at xtrtol = 2 in 79,014 iterations, and at fast and −40 °C it ran 20 µs clean at xtrtol = 3. The gap is now timed from the clock edge through the ladder, so it depends on the phase load, and strobe stays high for about 570 ns instead of 90 ns. Full 200-cycle runs of a scratch tree with this cell and xtrtol = 2 (`signoff sim benches/whole_circuit.toml sensor` at tt, 2026-12-20, schematic) took 60 to 64 CPU-minutes at −40, 27 and 125 °C, against 76 to 85 for the landed cell, and failed the function. mu_error was 0.0151, 0.0155 and 0.0168, over the 0.015 limit at all three. The converter's μ stayed at 0.4524, as with the landed cell (0.4520), but the ratio of the element's outputs at the end of φ1 rose to 0.4679 from 0.4548, so the new phases disturb Vptat and Vref. Its review (see the design review) found that the 1 pF on every line of the clocks bench hides a shorter gap and lead under the modulator's lighter real load, and that phi2 and phi2e now rise in 17 to 31 ns, so the gap at the switches' thresholds is shorter than the bench reports. Which of these disturbs Vptat and Vref was not traced. The cell is not adopted. The failures met while building it were these:
 - Every extra gate in series costs one more sharp transition and about 15 to 30 points, so an added detector and nand for phase 1, and clamps that reset each ramp after use, made it dearer.
 - Strobe falling at the start of phase 1 added the comparator's reset to the busiest cluster, 114 points against 89 with strobe = inv(phi2).
 - Early and late gates with different stack orders switched 7 to 10 ns apart, and at fast the late phase rose 2.2 ns before the early one. Both gates of a pair now have the same stack order, with the late gate's rel device 4 to 7 % narrower.
@@ -77,7 +77,7 @@ A tighter tolerance did what the capacitance did not. At slow and −40 °C, the
 - With 1 pF on every phase line the longest gap was 129.8 ns at slow, so the ladder capacitors were made smaller (110 ns).
 - inv_4 complement drivers drew 4 to 6 µW of crowbar current at fast while their inputs ramped, so they are inv_2.
 
-**The landed clock generator is over its share of the power budget.** With the modulator's counted switch gates as load, its review measured 2.79 µW for the landed cell at tt, 1.2 V and 27 °C, against the plan's 2.0 µW for the clock generator, gap latches and switch drivers together. The whole IP's power row is not at risk (22.6 µW at the same point), and no row judges the share.
+**The landed clock generator is over its share of the power budget.** The candidate's review also ran the landed cell with the modulator's counted switch gates as load, in a scratch deck on the schematic, and measured 2.79 µW at tt, 1.2 V and 27 °C, against the plan's 2.0 µW for the clock generator, gap latches and switch drivers together. The whole IP's power row is not at risk (22.6 µW at the same point), and no row judges the share.
 
 **Transmission gate on-resistance.** At 0.5u/1u, Ron was 275 kΩ at 0.55 V at the slow corner, 27 ns with 100 fF. The gate was widened to 1.5u/3u, which gives 70 kΩ there.
 
