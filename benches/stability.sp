@@ -91,7 +91,10 @@ Rel_t3 vdd el_t3 1k
 Rel_t2 el_t2 0 1k
 Rel_t1 el_t1 0 1k
 Rel_t0 el_t0 0 1k
-Xel vdd 0 el_sense el_t0 el_t1 el_t2 el_t3 el_ptat el_ref el_ib1 el_ib2 el_ib3 el_ib4 element
+Xel vdd 0 el_sense el_t0 el_t1 el_t2 el_t3 el_ptat el_ref el_ib1 el_ib2 el_ib3 el_ib4 el_amp el_pg element
+
+* loop break between the amplifier output and the mirror gates
+Vel_probe el_amp el_pg dc 0 ac 0
 Cel_ptat el_ptat 0 200f
 Cel_ref el_ref 0 200f
 Vel_ib el_ibs 0 0.5
@@ -100,10 +103,10 @@ Rel_ib2 el_ib2 el_ibs 10k
 Rel_ib3 el_ib3 el_ibs 10k
 Rel_ib4 el_ib4 el_ibs 10k
 
-* current injection on the amplifier side of the loop probe
-Iel_inj 0 xel.pga dc 0 ac 0
+* current injection on the amplifier side of the loop break
+Iel_inj 0 el_amp dc 0 ac 0
 
-.nodeset v(xel.pg)={vdd-0.53} v(xel.lift)=0.16 v(xel.nb)=0.24 v(xel.sa)=0.45 v(xel.sb)=0.45 v(xel.na)={vdd-0.5} v(xel.tail)=0.3
+.nodeset v(el_pg)={vdd-0.53} v(xel.lift)=0.16 v(xel.nb)=0.24 v(xel.sa)=0.45 v(xel.sb)=0.45 v(xel.na)={vdd-0.5} v(xel.tail)=0.3
 
 .options method=gear reltol=1e-4
 .save v(vcmi) v(vcmo) v(vcmp) v(ib1) v(ib2)
@@ -111,7 +114,7 @@ Iel_inj 0 xel.pga dc 0 ac 0
 .save v(in2p) v(in2n) v(out2p) v(out2n) v(fb2p) v(fb2n)
 .save v(xota1.ctrl) v(xota1.cmfb) v(xota1.vcmb) v(xota2.ctrl) v(xota2.cmfb) v(xota2.vcmb)
 .save i(vinj1p) i(vinj1n) i(vinj2p) i(vinj2n) i(v.xota1.vprobe_cm) i(v.xota2.vprobe_cm)
-.save v(xel.pga) i(v.xel.vprobe_loop)
+.save v(el_amp) i(vel_probe)
 
 .control
 set num_threads=1
@@ -242,18 +245,18 @@ echo "pm_cm_deg = $&pm_cm_deg"
 echo "element loop, voltage injection"
 alter icm1 acmag=0
 alter icm2 acmag=0
-alter @v.xel.vprobe_loop[acmag]=1
+alter vel_probe acmag=1
 ac dec 20 1 100meg
-let vx1 = v(xel.pga)
-let iv1 = i(v.xel.vprobe_loop)
+let vx1 = v(el_amp)
+let iv1 = i(vel_probe)
 set plot_el = $curplot
 
 echo "element loop, current injection"
-alter @v.xel.vprobe_loop[acmag]=0
+alter vel_probe acmag=0
 alter iel_inj acmag=1
 ac dec 20 1 100meg
-let vx2 = v(xel.pga)
-let iv2 = i(v.xel.vprobe_loop)
+let vx2 = v(el_amp)
+let iv2 = i(vel_probe)
 let vx1 = {$plot_el}.vx1
 let iv1 = {$plot_el}.iv1
 let loop = -1/(1 - 1/(2*(iv1*vx2 - vx1*iv2) + vx1 + iv2))

@@ -13,7 +13,7 @@ Rt2 trim2 0 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
-Xdut vdd 0 vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 element
+Xdut vdd 0 vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 pg pg element
 
 * sink the bias currents at 0.5 V
 Vib ibs 0 0.5
@@ -26,7 +26,7 @@ Rib4 ib4 ibs 10k
 Cptat vptat 0 250f
 Cref vref 0 250f
 
-.nodeset v(xdut.pg)={vdd-0.53} v(xdut.lift)=0.16 v(xdut.nb)=0.24 v(xdut.sa)=0.45 v(xdut.sb)=0.45 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.3
+.nodeset v(pg)={vdd-0.53} v(xdut.lift)=0.16 v(xdut.nb)=0.24 v(xdut.sa)=0.45 v(xdut.sb)=0.45 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.3
 
 .save v(vptat) @n.xdut.xmst.nsg13_lv_nmos[ids] @n.xdut.xm1.nsg13_lv_pmos[ids]
 

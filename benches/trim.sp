@@ -17,7 +17,7 @@ Rt1 t1 trim1 1k
 Rt2 t2 trim2 1k
 Rt3 t3 trim3 1k
 
-Xdut vdd 0 vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 element
+Xdut vdd 0 vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 pg pg element
 
 * load the outputs with the sampling capacitors and 0.5 V sinks
 Cptat vptat 0 200f
@@ -32,9 +32,9 @@ Rib3 ib3 ib3s 10k
 Rib4 ib4 ib4s 10k
 
 * start the solver near the working point, away from the zero-current state
-.nodeset v(xdut.pg)={vdd-0.53} v(xdut.lift)=0.16 v(xdut.nb)=0.24 v(xdut.sa)=0.45 v(xdut.sb)=0.45 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.3
+.nodeset v(pg)={vdd-0.53} v(xdut.lift)=0.16 v(xdut.nb)=0.24 v(xdut.sa)=0.45 v(xdut.sb)=0.45 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.3
 
-.save v(vptat) v(vref) v(vss_sense) v(xdut.pg) v(xdut.lift) v(xdut.su) @n.xdut.xm1.nsg13_lv_pmos[ids]
+.save v(vptat) v(vref) v(vss_sense) v(pg) v(xdut.lift) v(xdut.su) @n.xdut.xm1.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1

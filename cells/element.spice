@@ -1,6 +1,6 @@
 * sensing element
 * Written by tools/gen_element.py; change the sizes there.
-.subckt element vdd vss vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4
+.subckt element vdd vss vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 amp pg
 
 * sensing pair, W/L = 160 keeps both in deep weak inversion so dVGS stays close to PTAT
 XM1 lift lift s1 s1 sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=30.6p ps=186.1u pd=186.1u
@@ -41,15 +41,12 @@ XM4_13 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XM4_14 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM4_15 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* loop-gain probe between amplifier output and mirror gates
-Vprobe_loop pga pg 0
-
 * error amplifier input pair, 200 um2 each for sigma(Vos) below 0.5 mV
 XMa na sa tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XMb pga sb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMb amp sb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * amplifier load, long L so its offset share stays small
 XMc na na vdd vdd sg13_lv_pmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMd pga na vdd vdd sg13_lv_pmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMd amp na vdd vdd sg13_lv_pmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * tail, 2 units of the bias diode
 XMt_0 tail nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt_1 tail nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -6,7 +6,7 @@
 + data10 data11 data12 data13 data14 data15 data16 data17 data18 data19 done busy
 
 * vss_sense joins vss here only
-Xel vdd vss vss trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 element
+Xel vdd vss vss trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 el_pg el_pg element
 Xmod vdd vss vptat vref vss ib1 ib2 ib3 ib4 clk sel_d rst_d bs modulator
 
 * control logic

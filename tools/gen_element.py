@@ -72,7 +72,7 @@ L = []
 out = L.append
 out("* sensing element")
 out("* Written by tools/gen_element.py; change the sizes there.")
-out(".subckt element vdd vss vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4")
+out(".subckt element vdd vss vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 amp pg")
 out("")
 out("* sensing pair, W/L = 160 keeps both in deep weak inversion so dVGS stays close to PTAT")
 out(pmos("1", "lift", "lift", "s1", "s1", P["m1_w"], P["m1_l"], P["m1_ng"]))
@@ -91,16 +91,13 @@ for i in range(2):
 for i in range(16):
     out(pmos(f"4_{i}", "sb", "pg", "vdd", "vdd", cw, cl))
 out("")
-out("* loop-gain probe between amplifier output and mirror gates")
-out("Vprobe_loop pga pg 0")
-out("")
 dw, dl, dng = P["dif_w"], P["dif_l"], P["dif_ng"]
 out("* error amplifier input pair, 200 um2 each for sigma(Vos) below 0.5 mV")
 out(nmos("a", "na", "sa", "tail", "vss", dw, dl, dng))
-out(nmos("b", "pga", "sb", "tail", "vss", dw, dl, dng))
+out(nmos("b", "amp", "sb", "tail", "vss", dw, dl, dng))
 out("* amplifier load, long L so its offset share stays small")
 out(pmos("c", "na", "na", "vdd", "vdd", P["load_w"], P["load_l"]))
-out(pmos("d", "pga", "na", "vdd", "vdd", P["load_w"], P["load_l"]))
+out(pmos("d", "amp", "na", "vdd", "vdd", P["load_w"], P["load_l"]))
 out(f"* tail, {P['ntail']} units of the bias diode")
 for i in range(P["ntail"]):
     out(nmos(f"t_{i}", "tail", "nb", "vss", "vss", P["nb_w"], P["nb_l"]))
