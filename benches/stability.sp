@@ -18,7 +18,7 @@ Rphi1b phi1b_src phi1b 1k
 Rphi2b phi2b_src phi2b 1k
 
 * ==== section: integrator 1 ====
-Xota1 vdd 0 in1p in1n out1p out1n vcmo ib1 phi1 phi2 phi1b phi2b ota
+Xota1 vdd 0 in1p in1n out1p out1n vcmo ib1 phi1 phi2 phi1b phi2b cmfb1 ctrl1 ota
 
 * differential loop break at the outputs
 Vinj1p fb1p out1p dc 0 ac 1 0
@@ -47,13 +47,16 @@ Rdc1n dc1n in1p 1e8
 * The CMFB node holds only capacitors, so a DC solution would rest on leakage. The
 * refresh of Cs at 1 MHz averages to 33 Mohm towards vocm - vcmo + vcmb, modelled here.
 Ecm1 cm1 0 vol='(v(fb1p) + v(fb1n))/2 - v(vcmo) + v(xota1.vcmb)'
-Rcm1 cm1 xota1.cmfb 33meg
+Rcm1 cm1 cmfb1 33meg
 
-* common-mode loop current injection at the probe
-Icm1 0 xota1.ctrl dc 0 ac 0
+* common-mode loop break between the CMFB node and the control gate
+Vcm1_probe cmfb1 ctrl1 dc 0 ac 0
+
+* current injection on the control side of the break
+Icm1 0 ctrl1 dc 0 ac 0
 
 * ==== section: integrator 2 ====
-Xota2 vdd 0 in2p in2n out2p out2n vcmo ib2 phi1 phi2 phi1b phi2b ota
+Xota2 vdd 0 in2p in2n out2p out2n vcmo ib2 phi1 phi2 phi1b phi2b cmfb2 ctrl2 ota
 
 * differential loop break at the outputs
 Vinj2p fb2p out2p dc 0 ac 1 0
@@ -79,10 +82,13 @@ Rdc2n dc2n in2p 1e8
 
 * CMFB operating point
 Ecm2 cm2 0 vol='(v(fb2p) + v(fb2n))/2 - v(vcmo) + v(xota2.vcmb)'
-Rcm2 cm2 xota2.cmfb 33meg
+Rcm2 cm2 cmfb2 33meg
 
-* common-mode loop current injection at the probe
-Icm2 0 xota2.ctrl dc 0 ac 0
+* common-mode loop break
+Vcm2_probe cmfb2 ctrl2 dc 0 ac 0
+
+* current injection on the control side of the break
+Icm2 0 ctrl2 dc 0 ac 0
 
 * ==== section: sensing element loop ====
 * element at code 8 with its sampling loads
@@ -106,14 +112,14 @@ Rel_ib4 el_ib4 el_ibs 10k
 * current injection on the amplifier side of the loop break
 Iel_inj 0 el_amp dc 0 ac 0
 
-.nodeset v(el_pg)={vdd-0.53} v(xel.lift)=0.16 v(xel.nb)=0.24 v(xel.sa)=0.45 v(xel.sb)=0.45 v(xel.na)={vdd-0.5} v(xel.tail)=0.3
+.nodeset v(el_pg)={vdd-0.55} v(xel.lift)=0.15 v(xel.nb)=0.27 v(xel.sa)=0.43 v(xel.sb)=0.43 v(xel.na)={vdd-0.5} v(xel.tail)=0.23
 
 .options method=gear reltol=1e-4
 .save v(vcmi) v(vcmo) v(vcmp) v(ib1) v(ib2)
 .save v(in1p) v(in1n) v(out1p) v(out1n) v(fb1p) v(fb1n)
 .save v(in2p) v(in2n) v(out2p) v(out2n) v(fb2p) v(fb2n)
-.save v(xota1.ctrl) v(xota1.cmfb) v(xota1.vcmb) v(xota2.ctrl) v(xota2.cmfb) v(xota2.vcmb)
-.save i(vinj1p) i(vinj1n) i(vinj2p) i(vinj2n) i(v.xota1.vprobe_cm) i(v.xota2.vprobe_cm)
+.save v(ctrl1) v(cmfb1) v(xota1.vcmb) v(ctrl2) v(cmfb2) v(xota2.vcmb)
+.save i(vinj1p) i(vinj1n) i(vinj2p) i(vinj2n) i(vcm1_probe) i(vcm2_probe)
 .save v(el_amp) i(vel_probe)
 
 .control
@@ -122,15 +128,14 @@ set num_threads=1
 * ---- section: operating point ----
 echo "operating point"
 op
-let err1 = v(xota1.ctrl) - ((v(out1p) + v(out1n))/2 - v(vcmo) + v(xota1.vcmb))
-let err2 = v(xota2.ctrl) - ((v(out2p) + v(out2n))/2 - v(vcmo) + v(xota2.vcmb))
+let err1 = v(ctrl1) - ((v(out1p) + v(out1n))/2 - v(vcmo) + v(xota1.vcmb))
+let err2 = v(ctrl2) - ((v(out2p) + v(out2n))/2 - v(vcmo) + v(xota2.vcmb))
 echo "CMFB steady-state residuals $&err1 $&err2 V"
 
 * ---- section: references and DC figures ----
 let vcmi_v = v(vcmi)
 let vcmo_v = v(vcmo)
 let vcmp_v = v(vcmp)
-let vos_mv = 1000*(v(in1p) - v(in1n))
 let vocm1_v = (v(out1p) + v(out1n))/2
 let vocm2_v = (v(out2p) + v(out2n))/2
 let tail_headroom_mv = 1000*(@n.xota1.xmta.nsg13_lv_nmos[vds] - @n.xota1.xmta.nsg13_lv_nmos[vdss])
@@ -139,7 +144,6 @@ echo "vcmo_v = $&vcmo_v"
 echo "vcmp_v = $&vcmp_v"
 echo "vocm1_v = $&vocm1_v"
 echo "vocm2_v = $&vocm2_v"
-echo "vos_mv = $&vos_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
 
 * ---- section: differential loops, voltage injection ----
@@ -199,21 +203,21 @@ alter iinj1p acmag=0
 alter iinj1n acmag=0
 alter iinj2p acmag=0
 alter iinj2n acmag=0
-alter @v.xota1.vprobe_cm[acmag] = 1
-alter @v.xota2.vprobe_cm[acmag] = 1
+alter vcm1_probe acmag=1
+alter vcm2_probe acmag=1
 ac dec 20 10 1g
-let tvc1 = -v(xota1.cmfb)/v(xota1.ctrl)
-let tvc2 = -v(xota2.cmfb)/v(xota2.ctrl)
+let tvc1 = -v(cmfb1)/v(ctrl1)
+let tvc2 = -v(cmfb2)/v(ctrl2)
 set plot_cm = $curplot
 
 echo "common-mode loops, current injection"
-alter @v.xota1.vprobe_cm[acmag] = 0
-alter @v.xota2.vprobe_cm[acmag] = 0
+alter vcm1_probe acmag=0
+alter vcm2_probe acmag=0
 alter icm1 acmag=1
 alter icm2 acmag=1
 ac dec 20 10 1g
-let ic1 = -i(v.xota1.vprobe_cm)
-let ic2 = -i(v.xota2.vprobe_cm)
+let ic1 = -i(vcm1_probe)
+let ic2 = -i(vcm2_probe)
 let tic1 = ic1/(1 - ic1)
 let tic2 = ic2/(1 - ic2)
 let tvc1 = {$plot_cm}.tvc1

@@ -26,7 +26,7 @@ Rib4 ib4 ibs 10k
 Cptat vptat 0 250f
 Cref vref 0 250f
 
-.nodeset v(pg)={vdd-0.53} v(xdut.lift)=0.16 v(xdut.nb)=0.24 v(xdut.sa)=0.45 v(xdut.sb)=0.45 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.3
+.nodeset v(pg)={vdd-0.55} v(xdut.lift)=0.15 v(xdut.nb)=0.27 v(xdut.sa)=0.43 v(xdut.sb)=0.43 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.23
 
 .save v(vptat) @n.xdut.xmst.nsg13_lv_nmos[ids] @n.xdut.xm1.nsg13_lv_pmos[ids]
 

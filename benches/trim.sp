@@ -32,9 +32,9 @@ Rib3 ib3 ib3s 10k
 Rib4 ib4 ib4s 10k
 
 * start the solver near the working point, away from the zero-current state
-.nodeset v(pg)={vdd-0.53} v(xdut.lift)=0.16 v(xdut.nb)=0.24 v(xdut.sa)=0.45 v(xdut.sb)=0.45 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.3
+.nodeset v(pg)={vdd-0.55} v(xdut.lift)=0.15 v(xdut.nb)=0.27 v(xdut.sa)=0.43 v(xdut.sb)=0.43 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.23
 
-.save v(vptat) v(vref) v(vss_sense) v(pg) v(xdut.lift) v(xdut.su) @n.xdut.xm1.nsg13_lv_pmos[ids]
+.save v(vptat) v(vref) v(vss_sense) v(xdut.s1) v(xdut.sb)
 
 .control
 set num_threads=1
@@ -43,7 +43,6 @@ set best = 0
 set stepmax = 0
 set muprev = 0
 set mumid = 0
-set i1 = 0
 
 * sweep the 16 codes at the run temperature
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -72,8 +71,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   if $code = 8
     set mumid = "$&mu"
-    let i1 = 1e6 * abs(@n.xdut.xm1.nsg13_lv_pmos[ids])
-    set i1 = "$&i1"
   end
   set muprev = "$&mu"
 end
@@ -83,7 +80,6 @@ echo "mu_residual = $bestd"
 echo "step_max = $stepmax"
 echo "mu_mid = $mumid"
 echo "code = $best"
-echo "i1_ua = $i1"
 
 * hold the chosen code and read both ends of the range
 let b0 = $best % 2
@@ -105,5 +101,21 @@ let mu_hot = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
 let vptat_hot_v = v(vptat) - v(vss_sense)
 echo "mu_hot = $&mu_hot"
 echo "vptat_hot_v = $&vptat_hot_v"
+
+* sweep the temperature down from 125 C with the chosen code
+set wr_singlescale
+set wr_vecnames
+dc temp 125 -40 -5
+let mu = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
+let vref = v(vref) - v(vss_sense)
+let vsd1 = v(xdut.s1) - v(vss_sense)
+let vsd2 = v(xdut.sb) - v(vss_sense)
+wrdata temperature.dat mu vref vsd1 vsd2
+
+* step the supply at 27 C
+option temp=27
+dc vdd 1.08 1.32 0.24
+let mu = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
+wrdata supply.dat mu
 .endc
 .end

@@ -2,56 +2,82 @@
 * Written by tools/gen_element.py; change the sizes there.
 .subckt element vdd vss vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 amp pg
 
-* sensing pair, W/L = 160 keeps both in deep weak inversion so dVGS stays close to PTAT
-XM1 lift lift s1 s1 sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=30.6p ps=186.1u pd=186.1u
-XM2 lift lift sb sb sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=30.6p ps=186.1u pd=186.1u
+* sensing pair, W/L = 320 at I1 = 0.5 uA keeps both in weak inversion
+* The drains return to vss_sense, so VSD stays above 6 kT/q at the fast corner and 125 C.
+XM1 vss_sense lift s1 s1 sg13_lv_pmos w=320u l=1u ng=32 as=57.8p ad=57.8p ps=351.6u pd=351.6u
+XM2 vss_sense lift sb sb sg13_lv_pmos w=320u l=1u ng=32 as=57.8p ad=57.8p ps=351.6u pd=351.6u
 
-* R1, 212 units in pieces, sets I1 = dVGS/R1
+* R1, 106 units in pieces, sets I1 = dVGS/R1
 XRr1_0 sa r1_1 vss rppd w=1u l=129.9u b=0
 XRr1_1 r1_1 r1_2 vss rppd w=1u l=129.9u b=0
-XRr1_2 r1_2 r1_3 vss rppd w=1u l=129.9u b=0
-XRr1_3 r1_3 r1_4 vss rppd w=1u l=129.9u b=0
-XRr1_4 r1_4 r1_5 vss rppd w=1u l=125.1u b=0
-XRr1_5 r1_5 r1_6 vss rppd w=1u l=125.1u b=0
-XRr1_6 r1_6 r1_7 vss rppd w=1u l=125.1u b=0
-XRr1_7 r1_7 s1 vss rppd w=1u l=125.1u b=0
+XRr1_2 r1_2 r1_3 vss rppd w=1u l=125.1u b=0
+XRr1_3 r1_3 s1 vss rppd w=1u l=125.1u b=0
 
-* lift resistor, 57 units, raises both amplifier inputs by about 0.15 V
-XRr0_0 lift r0_1 vss rppd w=1u l=91.36u b=0
-XRr0_1 r0_1 r0_2 vss rppd w=1u l=91.36u b=0
-XRr0_2 r0_2 vss_sense vss rppd w=1u l=91.36u b=0
+* lift resistor, 128 units on 2 output units, raises both amplifier inputs by about 0.15 V
+XRr0_0 lift r0_1 vss rppd w=1u l=125.1u b=0
+XRr0_1 r0_1 r0_2 vss rppd w=1u l=125.1u b=0
+XRr0_2 r0_2 r0_3 vss rppd w=1u l=125.1u b=0
+XRr0_3 r0_3 r0_4 vss rppd w=1u l=120.3u b=0
+XRr0_4 r0_4 vss_sense vss rppd w=1u l=120.3u b=0
+XMlf_0a lf_0_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlf_0b lift pg lf_0_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlf_1a lf_1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlf_1b lift pg lf_1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* core mirror 2:16, unit carries I1/2, long L for matching and output resistance
-XM3_0 sa pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM3_1 sa pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_0 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_1 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_2 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_3 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_4 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_5 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_6 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_7 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_8 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_9 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_10 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_11 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_12 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_13 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_14 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4_15 sb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* core mirror 2:16, unit carries I1/2, 16 um long so its 1/f noise stays small
+XM3_0a 3_0_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3_0b sa pg 3_0_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3_1a 3_1_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3_1b sa pg 3_1_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_0a 4_0_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_0b sb pg 4_0_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_1a 4_1_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_1b sb pg 4_1_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_2a 4_2_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_2b sb pg 4_2_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_3a 4_3_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_3b sb pg 4_3_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_4a 4_4_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_4b sb pg 4_4_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_5a 4_5_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_5b sb pg 4_5_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_6a 4_6_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_6b sb pg 4_6_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_7a 4_7_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_7b sb pg 4_7_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_8a 4_8_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_8b sb pg 4_8_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_9a 4_9_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_9b sb pg 4_9_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_10a 4_10_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_10b sb pg 4_10_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_11a 4_11_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_11b sb pg 4_11_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_12a 4_12_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_12b sb pg 4_12_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_13a 4_13_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_13b sb pg 4_13_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_14a 4_14_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_14b sb pg 4_14_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_15a 4_15_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4_15b sb pg 4_15_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* error amplifier input pair, 200 um2 each for sigma(Vos) below 0.5 mV
-XMa na sa tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XMb amp sb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-* amplifier load, long L so its offset share stays small
-XMc na na vdd vdd sg13_lv_pmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMd amp na vdd vdd sg13_lv_pmos w=0.75u l=8u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* error amplifier input pair, 30 um long so the drain voltages barely move its offset
+XMaa a_1 sa tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMab a_2 sa a_1 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMac na sa a_2 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMba b_1 sb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMbb b_2 sb b_1 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMbc amp sb b_2 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* amplifier load, 1.5 times the core density so it can always lift the output
+XMc na na vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMd amp na vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * tail, 2 units of the bias diode
 XMt_0 tail nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt_1 tail nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * amplifier bias, one core unit into an nMOS diode
-XMbp nb pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbpa bp_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbpb nb pg bp_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbn nb nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dominant pole on the mirror gates, 2.4 pF
 XCc vdd pg cap_cmim w=40u l=40u
@@ -70,50 +96,51 @@ XMdet_2 su nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMdet_3 su nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMst pg su lift vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Vptat source, 12 units of I1
-XM5_0 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_1 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_2 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_3 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_4 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_5 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_6 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_7 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_8 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_9 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_10 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5_11 ladder pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Vref source, 12 units of I1
-XM7_0 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_1 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_2 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_3 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_4 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_5 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_6 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_7 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_8 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_9 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_10 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7_11 vref pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bias output ib1, 2 units of I1
-XMib1_0 ib1 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMib1_1 ib1 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bias output ib2, 2 units of I1
-XMib2_0 ib2 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMib2_1 ib2 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bias output ib3, 2 units of I1
-XMib3_0 ib3 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMib3_1 ib3 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bias output ib4, 2 units of I1
-XMib4_0 ib4 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMib4_1 ib4 pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Vptat source, 6 units of I1
+XM5_0a 5_0_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_0b ladder pg 5_0_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_1a 5_1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_1b ladder pg 5_1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_2a 5_2_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_2b ladder pg 5_2_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_3a 5_3_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_3b ladder pg 5_3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_4a 5_4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_4b ladder pg 5_4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_5a 5_5_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_5b ladder pg 5_5_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Vref source, 6 units of I1
+XM7_0a 7_0_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_0b vref pg 7_0_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_1a 7_1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_1b vref pg 7_1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_2a 7_2_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_2b vref pg 7_2_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_3a 7_3_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_3b vref pg 7_3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_4a 7_4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_4b vref pg 7_4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_5a 7_5_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7_5b vref pg 7_5_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias output ib1, one unit of I1
+XMib1a ib1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib1b ib1 pg ib1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias output ib2, one unit of I1
+XMib2a ib2_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib2b ib2 pg ib2_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias output ib3, one unit of I1
+XMib3a ib3_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib3b ib3 pg ib3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias output ib4, one unit of I1
+XMib4a ib4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib4b ib4 pg ib4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Vref: R2, 30 units, over diode M6
-* M6 at W/L = 10 puts the zero-drift point of Vref near 0.51 V
-XRr2_0 vref r2_1 vss rppd w=1u l=72.07u b=0
-XRr2_1 r2_1 s6 vss rppd w=1u l=72.07u b=0
-XM6 vss_sense vss_sense s6 s6 sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Vref: R2, 65 units, over diode M6
+* M6 at W/L = 160 runs in weak inversion, whose bow offsets that of Vptat
+XRr2_0 vref r2_1 vss rppd w=1u l=105.8u b=0
+XRr2_1 r2_1 r2_2 vss rppd w=1u l=105.8u b=0
+XRr2_2 r2_2 s6 vss rppd w=1u l=101u b=0
+XM6 vss_sense vss_sense s6 s6 sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=30.6p ps=186.1u pd=186.1u
 
 * R3 ladder: 59 fixed units, 15 tap steps of one unit, 1 above
 XRr3f_0 tap0 r3f_1 vss rppd w=1u l=96.18u b=0

@@ -1,5 +1,5 @@
 * folded cascode OTA with SC CMFB
-.subckt ota vdd vss inp inn outp outn vcmo ib phi1 phi2 phi1b phi2b
+.subckt ota vdd vss inp inn outp outn vcmo ib phi1 phi2 phi1b phi2b cmfb ctrl
 * Single-finger junctions use as=ad=w*0.34u and ps=pd=2*w+0.68u throughout.
 
 * bias input
@@ -103,9 +103,6 @@ XS3nn tsn phi2 outn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28
 XS3np tsn phi2b outn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XS4nn bsn phi2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XS4np bsn phi2b cmfb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-
-* loop-gain probe of the common-mode loop
-Vprobe_cm cmfb ctrl 0
 
 * estimated wire loads
 Cw_outp outp vss 5f

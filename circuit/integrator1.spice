@@ -44,7 +44,7 @@ Xr_inp inp vcmi rst rstb vdd vss tgate
 Xr_outp outp vcmo rst rstb vdd vss tgate
 Xr_outn outn vcmo rst rstb vdd vss tgate
 
-Xota vdd vss inp inn outp outn vcmo ib phi1 phi2 phi1b phi2b ota
+Xota vdd vss inp inn outp outn vcmo ib phi1 phi2 phi1b phi2b cmfb cmfb ota
 
 * estimated wire loads
 Cw_lp lp vss 5f

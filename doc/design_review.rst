@@ -21,7 +21,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The input swap does not cancel the OTA's offset, which moves μ by 0.71·10⁻³ per millivolt.
      - Serious
      - The first OTA's input pair is sized for σ(Vos) ≤ 0.5 mV. The model is to carry the offset measured with mismatch, and to choose the R3 code on the converter's μ.
-     - Not covered yet. The stability bench prints ``vos_mv`` with no row, and the model bench that is to read it is not built (``cistherm:spec:error_2pt`` in the pending list).
+     - ``ota_offset`` (offset bench, σ of ``vos_mv`` over ten seeds at every corner, at most 0.5 mV), now in the pending list, and ``cistherm:spec:error_2pt``, whose model is to read the offset.
    * - DR3
      - The first decision after a reset sees exactly zero input, so an unresolved comparator could put an unknown into sel and the decimator.
      - Serious
@@ -110,13 +110,13 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F1
      - The diode-connected sensing pair falls to 1.8 kT/q of VSD at ff and 125 °C, so ΔVGS bends differently at each corner.
      - Serious
-     - Open. The pair is to keep VSD ≥ 6 kT/q at every corner and temperature.
-     - A trim-bench row on the pair's VSD margin, not built yet.
+     - The pair's drains return to vss_sense, and two output units feed the lift resistor.
+     - ``element_saturation`` (trim bench, smallest VSD over kT/q from −40 to 125 °C, at least 6, every corner and seed).
    * - F2
      - After a 25/125 °C trim with the typical corner's second-order term, the element alone reads −8.0 °C off at −40 °C at the fast corner.
      - Serious
-     - Open. The element's μ(T) must bend alike at every corner and seed.
-     - A trim-bench row on the element residual, not built yet, and ``cistherm:spec:error_2pt``.
+     - Partly. With F1 fixed, a wide M6 and the fixed constant fitted at tt, the residual is 0.44 to 0.79 °C at fast and tt but 0.88 to 1.22 °C at slow, because a Vref with less bow spreads μ by corner beyond the trim range (design notes).
+     - ``element_residual`` (trim bench, every corner and seed), in the pending list at slow, and ``cistherm:spec:error_2pt``.
    * - F3
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
@@ -140,8 +140,8 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F7
      - The loop probes are ideal sources inside product cells, so ``pm_element`` cannot run on an extracted element.
      - Minor
-     - Open.
-     - ``pm_element`` on the extracted element, with the element's layout.
+     - The element's loop is broken between its ports amp and pg, and the OTA's common-mode loop between its ports cmfb and ctrl, each joined at the level above. No probe source remains in a cell.
+     - ``pm_element`` and ``pm_common_mode``, on the extracted element once it is drawn.
    * - F8
      - Start-up is shown on one slow ramp only.
      - Minor
@@ -150,13 +150,13 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F9
      - The element's own supply shift is 0.42 °C at tt and up to 1.4·10⁻³ in μ at the fast corner.
      - Minor
-     - Open.
-     - A trim-bench row on the element's supply shift, not built yet, and the supply row.
+     - The error amplifier's input pair is 30 µm long, so its offset barely follows the supply.
+     - ``element_supply`` (trim bench, at most 0.5 °C, every corner and seed), and the supply row.
    * - F10
      - The element's own 1/f noise takes most of the resolution row.
      - Serious
-     - Open.
-     - A .noise row on the element, not built yet, and ``cistherm:spec:resolution``.
+     - I1 doubled to 0.5 µA and every mirror unit 16 µm long.
+     - ``element_noise`` (noise bench, at most 0.05 °C, every corner), and ``cistherm:spec:resolution``.
    * - F11
      - ``make sim`` ran three conversions instead of one.
      - Minor

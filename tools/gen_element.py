@@ -12,22 +12,23 @@ CELL = Path(__file__).resolve().parent.parent / "cells" / "element.spice"
 HEAD_UM = 0.2727
 
 P = dict(
-    n1=212,        # R1 units
-    n0=57,         # R0 units
-    n2=30,         # R2 units
+    n1=106,        # R1 units
+    n0=128,        # R0 units
+    n2=65,         # R2 units
     nfix=59,       # R3 units below tap 0
     ntop=1,        # R3 units above tap 15
     ru_w=1.0, ru_l=4.55,       # resistor unit (um)
-    core_w=0.5, core_l=8.0,   # core mirror unit (I1/2)
-    out_w=1.0, out_l=8.0,     # output unit (I1)
-    m6_w=10.0, m6_l=1.0, m6_ng=1,
-    dif_w=20.0, dif_l=10.0, dif_ng=2,
-    load_w=0.75, load_l=8.0,
+    core_w=2.0, core_l=8.0,   # core mirror unit (I1/2), two devices in series
+    out_w=4.0, out_l=8.0,     # output unit (I1), two devices in series
+    stack=2,
+    m6_w=160.0, m6_l=1.0, m6_ng=16,
+    dif_w=20.0, dif_l=10.0, dif_ng=2, dif_stack=3,
+    load_w=1.5, load_l=8.0,
     nb_w=1.0, nb_l=4.0,
     ntail=2,
     cc_side=40.0,   # compensation cap side (um), 0 = none
-    casc=0,
-    m1_w=160.0, m1_l=1.0, m1_ng=16,
+    m1_w=320.0, m1_l=1.0, m1_ng=32,
+    n5=6, n7=6, nlift=2,
     piece=27,      # most units merged into one untapped resistor piece
 )
 for arg in sys.argv[1:]:
@@ -47,6 +48,18 @@ def pmos(name, d, g, s, b, w, l, ng=1):
 
 def nmos(name, d, g, s, b, w, l, ng=1):
     return f"XM{name} {d} {g} {s} {b} sg13_lv_nmos w={w:g}u l={l:g}u ng={ng} {ad(w, ng)}"
+
+def series(device, name, d, g, s, b, w, l, ng=1, count=1):
+    """Return count devices of w/l in series from s to d, which act as one of length count*l."""
+    nodes = [s] + [f"{name}_{k}" for k in range(1, count)] + [d]
+    names = [f"{name}{'abcdefgh'[k]}" for k in range(count)] if count > 1 else [name]
+    return [device(names[k], nodes[k + 1], g, nodes[k], b, w, l, ng) for k in range(count)]
+
+
+def unit(name, d, w, l):
+    """Return one mirror unit from vdd to d, gate on the mirror gates."""
+    return series(pmos, name, d, "pg", "vdd", "vdd", w, l, 1, P["stack"])
+
 
 def res(name, a, b):
     return f"XR{name} {a} {b} vss rppd w={P['ru_w']:g}u l={P['ru_l']:g}u b=0"
@@ -74,35 +87,38 @@ out("* sensing element")
 out("* Written by tools/gen_element.py; change the sizes there.")
 out(".subckt element vdd vss vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 amp pg")
 out("")
-out("* sensing pair, W/L = 160 keeps both in deep weak inversion so dVGS stays close to PTAT")
-out(pmos("1", "lift", "lift", "s1", "s1", P["m1_w"], P["m1_l"], P["m1_ng"]))
-out(pmos("2", "lift", "lift", "sb", "sb", P["m1_w"], P["m1_l"], P["m1_ng"]))
+out("* sensing pair, W/L = 320 at I1 = 0.5 uA keeps both in weak inversion")
+out("* The drains return to vss_sense, so VSD stays above 6 kT/q at the fast corner and 125 C.")
+out(pmos("1", "vss_sense", "lift", "s1", "s1", P["m1_w"], P["m1_l"], P["m1_ng"]))
+out(pmos("2", "vss_sense", "lift", "sb", "sb", P["m1_w"], P["m1_l"], P["m1_ng"]))
 out("")
 out(f"* R1, {P['n1']} units in pieces, sets I1 = dVGS/R1")
 L.extend(string("r1", "sa", "s1", P["n1"]))
 out("")
-out(f"* lift resistor, {P['n0']} units, raises both amplifier inputs by about 0.15 V")
+out(f"* lift resistor, {P['n0']} units on {P['nlift']} output units, raises both amplifier inputs by about 0.15 V")
 L.extend(string("r0", "lift", "vss_sense", P["n0"]))
+for i in range(P["nlift"]):
+    L.extend(unit(f"lf_{i}", "lift", P["out_w"], P["out_l"]))
 out("")
 cw, cl = P["core_w"], P["core_l"]
-out("* core mirror 2:16, unit carries I1/2, long L for matching and output resistance")
+out("* core mirror 2:16, unit carries I1/2, 16 um long so its 1/f noise stays small")
 for i in range(2):
-    out(pmos(f"3_{i}", "sa", "pg", "vdd", "vdd", cw, cl))
+    L.extend(unit(f"3_{i}", "sa", cw, cl))
 for i in range(16):
-    out(pmos(f"4_{i}", "sb", "pg", "vdd", "vdd", cw, cl))
+    L.extend(unit(f"4_{i}", "sb", cw, cl))
 out("")
 dw, dl, dng = P["dif_w"], P["dif_l"], P["dif_ng"]
-out("* error amplifier input pair, 200 um2 each for sigma(Vos) below 0.5 mV")
-out(nmos("a", "na", "sa", "tail", "vss", dw, dl, dng))
-out(nmos("b", "amp", "sb", "tail", "vss", dw, dl, dng))
-out("* amplifier load, long L so its offset share stays small")
+out("* error amplifier input pair, 30 um long so the drain voltages barely move its offset")
+L.extend(series(nmos, "a", "na", "sa", "tail", "vss", dw, dl, dng, P["dif_stack"]))
+L.extend(series(nmos, "b", "amp", "sb", "tail", "vss", dw, dl, dng, P["dif_stack"]))
+out("* amplifier load, 1.5 times the core density so it can always lift the output")
 out(pmos("c", "na", "na", "vdd", "vdd", P["load_w"], P["load_l"]))
 out(pmos("d", "amp", "na", "vdd", "vdd", P["load_w"], P["load_l"]))
 out(f"* tail, {P['ntail']} units of the bias diode")
 for i in range(P["ntail"]):
     out(nmos(f"t_{i}", "tail", "nb", "vss", "vss", P["nb_w"], P["nb_l"]))
 out("* amplifier bias, one core unit into an nMOS diode")
-out(pmos("bp", "nb", "pg", "vdd", "vdd", cw, cl))
+L.extend(unit("bp", "nb", cw, cl))
 out(nmos("bn", "nb", "nb", "vss", "vss", P["nb_w"], P["nb_l"]))
 if P["cc_side"] > 0:
     out("* dominant pole on the mirror gates, 2.4 pF")
@@ -118,19 +134,18 @@ for i in range(4):
 out(nmos("st", "pg", "su", "lift", "vss", 0.5, 2))
 out("")
 ow, ol = P["out_w"], P["out_l"]
-out("* Vptat source, 12 units of I1")
-for i in range(12):
-    out(pmos(f"5_{i}", "ladder", "pg", "vdd", "vdd", ow, ol))
-out("* Vref source, 12 units of I1")
-for i in range(12):
-    out(pmos(f"7_{i}", "vref", "pg", "vdd", "vdd", ow, ol))
+out(f"* Vptat source, {P['n5']} units of I1")
+for i in range(P["n5"]):
+    L.extend(unit(f"5_{i}", "ladder", ow, ol))
+out(f"* Vref source, {P['n7']} units of I1")
+for i in range(P["n7"]):
+    L.extend(unit(f"7_{i}", "vref", ow, ol))
 for k in range(1, 5):
-    out(f"* bias output ib{k}, 2 units of I1")
-    for i in range(2):
-        out(pmos(f"ib{k}_{i}", f"ib{k}", "pg", "vdd", "vdd", ow, ol))
+    out(f"* bias output ib{k}, one unit of I1")
+    L.extend(unit(f"ib{k}", f"ib{k}", ow, ol))
 out("")
 out(f"* Vref: R2, {P['n2']} units, over diode M6")
-out("* M6 at W/L = 10 puts the zero-drift point of Vref near 0.51 V")
+out("* M6 at W/L = 160 runs in weak inversion, whose bow offsets that of Vptat")
 L.extend(string("r2", "vref", "s6", P["n2"]))
 out(pmos("6", "vss_sense", "vss_sense", "s6", "s6", P["m6_w"], P["m6_l"], P["m6_ng"]))
 out("")

@@ -51,26 +51,36 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-Every figure below comes from the schematic: the sensing element is not drawn yet. The run is `signoff run signoff/cistherm.toml` (the CI configuration) in `.ci/run` on a clean clone of 2026-12-20, which repeated the figures of 2026-12-19, over the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and over ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
+Every figure below comes from the schematic: the sensing element is not drawn yet. The figures are from `signoff sim signoff/cistherm.toml BENCH` of 2026-12-20 on the element as it now stands, and the clean-clone CI run of the same commit repeated them (CPU table below). They cover the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0036 | fast, seed 4 |
-| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0074 | fast, seed 4 |
-| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.345 V | slow, seed 4 |
-| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.344 | fast, seed 6 |
-| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.628 | slow, seed 7 |
+| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0076 | fast, seed 10 |
+| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.358 V | slow, seed 10 |
+| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.317 | tt, seed 9 |
+| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.623 | fast, seed 3 |
+| element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 1.22 °C, not met | slow, seed 9 (0.79 °C at tt, 0.51 °C at fast) |
+| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.21 °C | fast, seed 4 |
+| element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 7.6 | fast, seed 8 |
+| element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.039 °C | slow |
 | pm_integrator1: OTA on the first integrator's load | ≥ 60° | 80.3° | slow |
 | pm_integrator2: OTA on the second integrator's load | ≥ 60° | 81.8° | slow |
 | pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.9° | slow |
-| pm_element: the element's regulation loop | ≥ 60° | 74.0° | tt |
+| pm_element: the element's regulation loop | ≥ 60° | 77.8° | tt |
+| ota_gain: OTA DC gain | ≥ 54 dB | 59.2 dB | fast |
+| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 94 mV | fast |
+| ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.554 mV, not met | fast |
 | startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner |
+| startup_off: start-up branch current after the ramp | ≤ 2.5 nA | 0.048 nA | fast |
 | clock gap, shortest and longest | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
 | early phase lead | ≥ 5 ns | 14.7 ns | fast |
 
+The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.5145 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
+
 ### Whole-circuit runs outside CI
 
-One 200-cycle sensor run costs about an hour and a quarter of CPU, so CI does not run the sensor and supply benches yet, and their rows stand in `signoff/pending`. The runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, one ngspice thread each, several runs sharing the machine.
+One 200-cycle sensor run costs about an hour and a quarter of CPU, so CI does not run the sensor and supply benches yet, and their rows stand in `signoff/pending`. The runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, one ngspice thread each, several runs sharing the machine. They ran on the sensing element as it stood before its redesign of the same day (diode-connected pair, 0.25 µA core, M6 at 10u/1u), and the whole circuit has not been run with the present element.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
@@ -93,6 +103,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
 | `python3 tools/gen_element.py` | rewrites `cells/element.spice` from the sizes in the script |
+| `python3 tools/fit_curvature.py RUN/temperature.dat` | fits the reading's curvature constant to a trim-bench sweep at tt and rewrites `python/cistherm/curvature.py` |
 
 `make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`.
 
