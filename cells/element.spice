@@ -13,12 +13,12 @@ XRr1_1 r1_1 r1_2 vss rppd w=1u l=129.9u b=0
 XRr1_2 r1_2 r1_3 vss rppd w=1u l=125.1u b=0
 XRr1_3 r1_3 s1 vss rppd w=1u l=125.1u b=0
 
-* lift resistor, 128 units on 2 output units, raises both amplifier inputs by about 0.15 V
-XRr0_0 lift r0_1 vss rppd w=1u l=125.1u b=0
-XRr0_1 r0_1 r0_2 vss rppd w=1u l=125.1u b=0
-XRr0_2 r0_2 r0_3 vss rppd w=1u l=125.1u b=0
-XRr0_3 r0_3 r0_4 vss rppd w=1u l=120.3u b=0
-XRr0_4 r0_4 vss_sense vss rppd w=1u l=120.3u b=0
+* lift resistor, 110 units on 2 output units, raises both amplifier inputs by about 0.15 V
+XRr0_0 lift r0_1 vss rppd w=1u l=105.8u b=0
+XRr0_1 r0_1 r0_2 vss rppd w=1u l=105.8u b=0
+XRr0_2 r0_2 r0_3 vss rppd w=1u l=105.8u b=0
+XRr0_3 r0_3 r0_4 vss rppd w=1u l=105.8u b=0
+XRr0_4 r0_4 vss_sense vss rppd w=1u l=105.8u b=0
 XMlf_0a lf_0_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlf_0b lift pg lf_0_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlf_1a lf_1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -135,12 +135,12 @@ XMib3b ib3 pg ib3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMib4a ib4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMib4b ib4 pg ib4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Vref: R2, 65 units, over diode M6
-* M6 at W/L = 160 runs in weak inversion, whose bow offsets that of Vptat
-XRr2_0 vref r2_1 vss rppd w=1u l=105.8u b=0
-XRr2_1 r2_1 r2_2 vss rppd w=1u l=105.8u b=0
-XRr2_2 r2_2 s6 vss rppd w=1u l=101u b=0
-XM6 vss_sense vss_sense s6 s6 sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=30.6p ps=186.1u pd=186.1u
+* Vref: R2, 78 units, over diode M6
+* M6 at W/L = 640 runs in weak inversion, whose bow offsets that of Vptat
+XRr2_0 vref r2_1 vss rppd w=1u l=125.1u b=0
+XRr2_1 r2_1 r2_2 vss rppd w=1u l=125.1u b=0
+XRr2_2 r2_2 s6 vss rppd w=1u l=125.1u b=0
+XM6 vss_sense vss_sense s6 s6 sg13_lv_pmos w=640u l=1u ng=64 as=112.2p ad=112.2p ps=682.4u pd=682.4u
 
 * R3 ladder: 59 fixed units, 15 tap steps of one unit, 1 above
 XRr3f_0 tap0 r3f_1 vss rppd w=1u l=96.18u b=0

@@ -1,6 +1,7 @@
 * folded cascode OTA with SC CMFB
 .subckt ota vdd vss inp inn outp outn vcmo ib phi1 phi2 phi1b phi2b cmfb ctrl
-* Single-finger junctions use as=ad=w*0.34u and ps=pd=2*w+0.68u throughout.
+* Junctions use as=ad=wf*0.34u*n and ps=pd=(2*wf+0.68u)*n, with finger width wf and
+* n = floor(ng/2) + 1 outer diffusions.
 
 * bias input
 * Degenerated diode, the mirror master of the sinks and the fixed tail.
@@ -38,9 +39,10 @@ XMPCa vcp vcp pcm vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMPCb pcm vcp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input pair
-* Large area for offset. The low long-channel threshold keeps the pair in weak inversion.
-XM1 foldn inp tail vss sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM2 foldp inn tail vss sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 320 um2 each for offset. A wide, short gate keeps the pair in deep weak inversion,
+* which holds its load on the virtual ground near 500 fF and raises gm.
+XM1 foldn inp tail vss sg13_lv_nmos w=80u l=4u ng=8 as=17p ad=17p ps=103.4u pd=103.4u
+XM2 foldp inn tail vss sg13_lv_nmos w=80u l=4u ng=8 as=17p ad=17p ps=103.4u pd=103.4u
 
 * fixed tail, 0.5 uA
 XMTa tail ib tm vss sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -50,14 +52,14 @@ XRT ts vss vss rppd w=0.5u l=389u b=0
 * CMFB-controlled tail, 0.5 uA nominal
 * Output common mode is set through the tail, so this device adds no differential offset.
 * Weak inversion without degeneration gives the common-mode loop a gm close to the pair's.
-XMC tail ctrl vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC tail ctrl vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 
 * top current sources, 1 uA
 * Source degeneration lowers their gm, and so their share of the input offset.
 XRPP vdd spp vss rppd w=0.5u l=195u b=0
-XMPP foldp vbp spp vdd sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMPP foldp vbp spp vdd sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRPN2 vdd spn vss rppd w=0.5u l=195u b=0
-XMPN2 foldn vbp spn vdd sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMPN2 foldn vbp spn vdd sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * pMOS cascodes
 XMCPp outp vcp foldp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

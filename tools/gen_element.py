@@ -13,15 +13,15 @@ HEAD_UM = 0.2727
 
 P = dict(
     n1=106,        # R1 units
-    n0=128,        # R0 units
-    n2=65,         # R2 units
+    n0=110,        # R0 units
+    n2=78,         # R2 units
     nfix=59,       # R3 units below tap 0
     ntop=1,        # R3 units above tap 15
     ru_w=1.0, ru_l=4.55,       # resistor unit (um)
     core_w=2.0, core_l=8.0,   # core mirror unit (I1/2), two devices in series
     out_w=4.0, out_l=8.0,     # output unit (I1), two devices in series
     stack=2,
-    m6_w=160.0, m6_l=1.0, m6_ng=16,
+    m6_w=640.0, m6_l=1.0, m6_ng=64,
     dif_w=20.0, dif_l=10.0, dif_ng=2, dif_stack=3,
     load_w=1.5, load_l=8.0,
     nb_w=1.0, nb_l=4.0,
@@ -145,7 +145,7 @@ for k in range(1, 5):
     L.extend(unit(f"ib{k}", f"ib{k}", ow, ol))
 out("")
 out(f"* Vref: R2, {P['n2']} units, over diode M6")
-out("* M6 at W/L = 160 runs in weak inversion, whose bow offsets that of Vptat")
+out("* M6 at W/L = 640 runs in weak inversion, whose bow offsets that of Vptat")
 L.extend(string("r2", "vref", "s6", P["n2"]))
 out(pmos("6", "vss_sense", "vss_sense", "s6", "s6", P["m6_w"], P["m6_l"], P["m6_ng"]))
 out("")
