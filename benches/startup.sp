@@ -1,9 +1,10 @@
 element start-up bench
 
+.param tramp=1m
 .options method=gear
 
 * ramp the supply through 1 ohm
-Vramp vramp 0 dc {vdd} pwl(0 0 1m {vdd})
+Vramp vramp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Rdd vramp vdd 1
 Rsense vss_sense 0 1
 
@@ -33,7 +34,13 @@ Cref vref 0 250f
 .control
 set num_threads=1
 
-* power up from all nodes at 0 V
+* find the working point at the same corner and code
+op
+let vptat_dc = v(vptat)
+echo "vptat_dc = $&vptat_dc"
+set dc = "$&vptat_dc"
+
+* power up from all nodes at 0 V on the 1 ms ramp
 tran 100n 1.3m 0 1u uic
 meas tran vptat_final avg v(vptat) from=1.25m to=1.3m
 let ist = @n.xdut.xmst.nsg13_lv_nmos[ids]
@@ -41,27 +48,47 @@ let ione = @n.xdut.xm1.nsg13_lv_pmos[ids]
 let startup_off_na = 1e9 * abs(ist[length(ist) - 1])
 let i1_end = abs(ione[length(ione) - 1])
 let outside = abs(v(vptat) - vptat_final) gt 0.01 * vptat_final
-let settle_us = 1e6 * (vecmax(time * outside) - 1m)
+let settle = 1e6 * (vecmax(time * outside) - 1m)
 * settled before the ramp ended counts as zero
-if settle_us < 0
-  let settle_us = 0
+if settle < 0
+  let settle = 0
 end
 echo "vptat_final = $&vptat_final"
 echo "startup_off_na = $&startup_off_na"
-set settle = "$&settle_us"
-set final = "$&vptat_final"
-set offna = "$&startup_off_na"
-set ione = "$&i1_end"
-
-* find the working point at the same corner and code
-op
-let vptat_dc = v(vptat)
-echo "vptat_dc = $&vptat_dc"
-let fails = (abs($final - vptat_dc) gt 0.01 * vptat_dc) + ($offna * 1e-9 gt 0.01 * $ione)
+let fails = (abs(vptat_final - $dc) gt 0.01 * $dc) + (startup_off_na * 1e-9 gt 0.01 * i1_end)
 if fails > 0
-  echo "settle_us = 1e6"
-else
-  echo "settle_us = $settle"
+  let settle = 1e6
 end
+echo "settle_us = $&settle"
+
+* repeat on the whole-circuit benches' 5 us ramp
+alterparam tramp = 5u
+reset
+tran 10n 300u 0 100n uic
+meas tran vptat_fast avg v(vptat) from=290u to=300u
+let outside = abs(v(vptat) - vptat_fast) gt 0.01 * vptat_fast
+let settle = 1e6 * (vecmax(time * outside) - 5u)
+if settle < 0
+  let settle = 0
+end
+if abs(vptat_fast - $dc) gt 0.01 * $dc
+  let settle = 1e6
+end
+echo "settle_fast_us = $&settle"
+
+* repeat on a 10 ms ramp
+alterparam tramp = 10m
+reset
+tran 1u 10.5m 0 10u uic
+meas tran vptat_slow avg v(vptat) from=10.4m to=10.5m
+let outside = abs(v(vptat) - vptat_slow) gt 0.01 * vptat_slow
+let settle = 1e6 * (vecmax(time * outside) - 10m)
+if settle < 0
+  let settle = 0
+end
+if abs(vptat_slow - $dc) gt 0.01 * $dc
+  let settle = 1e6
+end
+echo "settle_slow_us = $&settle"
 .endc
 .end

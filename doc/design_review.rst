@@ -115,8 +115,8 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F2
      - After a 25/125 °C trim with the typical corner's second-order term, the element alone reads −8.0 °C off at −40 °C at the fast corner.
      - Serious
-     - Partly. With F1 fixed, a wide M6 and the fixed constant fitted at tt, the residual is 0.44 to 0.79 °C at fast and tt but 0.88 to 1.22 °C at slow, because a Vref with less bow spreads μ by corner beyond the trim range (design notes).
-     - ``element_residual`` (trim bench, every corner and seed), in the pending list at slow, and ``cistherm:spec:error_2pt``.
+     - F1 fixed, M6 widened to 640u/1u so that the bow of Vref offsets that of Vptat, and R2 set so that the corner spread of μ stays within the trim range (design notes). The worst residual over the corners and seeds is 0.78 °C, at slow.
+     - ``element_residual`` (trim bench, at most 0.8 °C, every corner and seed), ``mu_mid``, and ``cistherm:spec:error_2pt``.
    * - F3
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
@@ -125,8 +125,8 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F4
      - Figures that no row judges were cited as covering findings.
      - Serious
-     - The table above no longer cites them. The rows on the sensor bench's figures come with the bench in CI.
-     - ``sensor_rows`` in the pending list.
+     - The table above no longer cites them. The clocks, trim, stability and offset benches' figures are rows now. The preamplifier's gain has no row, because the plan gives it no figure. The rows on the sensor bench's figures come with the bench in CI.
+     - ``mu_mid``, ``comparator_ok``, ``latch_ok``, ``comparator_decision``, ``preamp_tail_headroom``, ``preamp_pair_headroom``, ``ota_gain``, ``ota_tail_headroom`` and ``ota_offset``, and ``sensor_rows`` in the pending list.
    * - F5
      - The conversion starts before the reference and the element have settled.
      - Serious
@@ -145,8 +145,8 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F8
      - Start-up is shown on one slow ramp only.
      - Minor
-     - Open.
-     - Rows for a fast and a slow ramp, not built yet.
+     - The start-up bench adds the 5 µs ramp of the whole-circuit benches and a 10 ms ramp, each from the zero state and checked against the DC working point.
+     - ``startup``, ``startup_fast`` and ``startup_slow`` at every corner.
    * - F9
      - The element's own supply shift is 0.42 °C at tt and up to 1.4·10⁻³ in μ at the fast corner.
      - Minor

@@ -51,13 +51,23 @@ A tighter tolerance did what the capacitance did not. At slow and −40 °C, the
 
 **The start-up bench's operating point found the zero state.** With the PWL supply at 0 V during the operating point, the DC working value came out as 1e-8 V. The ramp source now has a DC value of vdd for that run.
 
-**The error amplifier's offset followed the supply.** From 1.08 to 1.32 V the amplifier's offset moved by 0.18 mV, which moved I1 by 0.3 % and the element's own μ by 0.63·10⁻³ (0.42 °C) at tt. Cascodes on the output branches, with an ideal gate bias, did not change that offset, and with a real bias they left 0.2 to 0.34 °C. The offset came from the input pair itself, whose drains sit about 40 mV apart and move with the supply. Three devices in series (30 µm long) cut the offset change to 0.08 mV, and the element's shift is now 0.02 to 0.21 °C at every corner and seed (trim bench, `signoff sim signoff/cistherm.toml trim`, 2026-12-20). A load of exactly the core density, which would put both drains at the same voltage, found a high-current state at fast and −40 °C in DC, so the load stays at 1.5 times that density.
+**The error amplifier's offset followed the supply.** From 1.08 to 1.32 V the amplifier's offset moved by 0.18 mV, which moved I1 by 0.3 % and the element's own μ by 0.63·10⁻³ (0.42 °C) at tt. Cascodes on the output branches, with an ideal gate bias, did not change that offset, and with a real bias they left 0.2 to 0.34 °C. The offset came from the input pair itself, whose drains sit about 40 mV apart and move with the supply. Three devices in series (30 µm long) cut the offset change to 0.08 mV, and the element's shift is now 0.15 °C or less at every corner and seed (trim bench, `signoff sim signoff/cistherm.toml trim`, 2026-12-20). A load of exactly the core density, which would put both drains at the same voltage, found a high-current state at fast and −40 °C in DC, so the load stays at 1.5 times that density.
 
-**The sensing pair left saturation at the fast corner (F1).** The pair's drains now return to vss_sense and two output units feed the lift resistor, so the pair keeps 7.6 kT/q or more at every corner, temperature and seed (row element_saturation). With the drains grounded, ΔVGS grows faster than T, because the pair's slope factor n rises from 1.228 at −40 °C to 1.282 at 125 °C at tt. A wider pair (W/L = 640) bent more, and a narrower one ran the error amplifier's input pair short of headroom at slow and 125 °C.
+**The sensing pair left saturation at the fast corner (F1).** The pair's drains now return to vss_sense and two output units feed the lift resistor, so the pair keeps 6.8 kT/q or more at every corner, temperature and seed (row element_saturation, least at fast and 125 °C, where the lift resistor sets the margin). With the drains grounded, ΔVGS grows faster than T, because the pair's slope factor n rises from 1.228 at −40 °C to 1.282 at 125 °C at tt. A wider pair (W/L = 640) bent more, and a narrower one ran the error amplifier's input pair short of headroom at slow and 125 °C.
 
-**The element's 1/f noise took most of the resolution row (F10).** Changing one group at a time in .noise scratch runs at tt showed the core mirror's reference branch M3 as about 60 % of the noise power, the output units 15 %, the pair 9 % and the amplifier 5 %. In strong inversion a branch's relative current noise falls with L² and with its current, not with W, so I1 was doubled to 0.5 µA (R1 halved) and every mirror unit became two 8 µm devices in series, with the output branches at 6 units of the larger unit. The noise bench now gives 0.025 to 0.039 °C rms against 0.05 (`signoff sim signoff/cistherm.toml noise`, 2026-12-20). The element draws about 1.7 µA more at 1.32 V.
+**The element's 1/f noise took most of the resolution row (F10).** Changing one group at a time in .noise scratch runs at tt showed the core mirror's reference branch M3 as about 60 % of the noise power, the output units 15 %, the pair 9 % and the amplifier 5 %. In strong inversion a branch's relative current noise falls with L² and with its current, not with W, so I1 was doubled to 0.5 µA (R1 halved) and every mirror unit became two 8 µm devices in series, with the output branches at 6 units of the larger unit. The noise bench now gives 0.019 to 0.036 °C rms against 0.05 (`signoff sim signoff/cistherm.toml noise`, 2026-12-20). The element draws about 1.7 µA more at 1.32 V.
 
-**The reading's curvature differs by corner, and the trim range limits the fix (F2, open).** After a 25/125 °C fit with one fixed second-order constant, the element's own reading still bows by 0.5 to 0.6 °C at tt, because the shape of Vptat is not purely quadratic. A wide M6 in weak inversion bends Vref so that it offsets most of that bow: with M6 at 160u/1u the bow at tt fell to 0.1 to 0.2 °C for R2 of 30 to 45 units. The same Vref, however, is mostly VSG6, whose threshold spread moved μ at the middle code by −8.5 % at slow and +10.4 % at fast, more than the ladder can trim with its step held under 0.008. A larger R2 cuts that spread and brings the bow back (R2 of 65 units: −7.5 % and +8.9 %, bow 0.52 °C at tt). The element uses R2 = 65 units, which keeps analog_trim and trim_step met at every corner and seed, and the element residual then misses at slow, 0.88 to 1.22 °C over ten seeds (trim bench, 2026-12-20). The constant κ = −0.5145 is fitted by `tools/fit_curvature.py` on the trim bench's nominal run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --samples 0`).
+**The reading's curvature differed by corner, and the trim range limits the fix (F2).** After a 25/125 °C fit with one fixed second-order constant, the element's own reading still bows by 0.5 to 0.6 °C at tt, because the shape of Vptat is not purely quadratic. A wide M6 in weak inversion bends Vref so that it offsets most of that bow, but the same Vref is mostly VSG6, whose threshold spread moves μ at the middle code by up to −8.5 % at slow and +10.4 % at fast, more than the ladder can trim with its step held under 0.008. A larger R2 cuts that spread and brings the bow back. Three settings were run through the trim bench at every corner and seed (`signoff sim signoff/cistherm.toml trim`, 2026-12-20, schematic):
+
+| M6 | R2 units | R0 units | residual, worst of ten seeds | worst corner |
+|---|---|---|---|---|
+| 160u/1u | 65 | 128 | 1.22 °C | slow |
+| 320u/1u | 72 | 100 | 0.97 °C | slow |
+| 640u/1u | 78 | 110 | 0.78 °C | slow |
+
+The element uses the last, with κ = −0.4767 fitted by `tools/fit_curvature.py` on the trim bench's nominal run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --samples 0`). μ at the middle code then lies between 0.414 (slow) and 0.494 (fast), inside the 10 % that the ladder can trim but with little margin at fast. Wider M6 (960u and 1280u) lowered the bow at tt further but bent the fast corner away from tt's constant (0.6 to 1.2 °C at fast). A constant applied to the reading in °C, T₁ + k·(T₁ − 25)(T₁ − 125), which does not scale with each part's gain, gave nearly the same worst case on the same thirty sweeps (0.91 against 0.96 °C for the second setting), so the reading keeps its term in μ.
+
+**The first OTA's offset missed its row.** Over seeds 1 to 10 the 20u/8u input pair gave σ(Vos) of 0.54 to 0.55 mV at every corner against 0.5 mV, and the pair alone accounted for about 0.44 mV. An 80u/4u pair (320 µm² each) in deeper weak inversion gives 0.38 to 0.40 mV (offset bench, `signoff sim signoff/cistherm.toml offset`) and 0.33 mV over 200 seeds at tt, with 11 % more gate load on the integrator's virtual ground and unity-gain frequencies 4 to 9 % higher. Twice the area at the old shape (40u/8u) cut ugf_int1 by 18 %, and wider top-source resistors did not help. The reference's replica XMR (20u/8u) no longer matches the pair's current density, so the pair's tail headroom rose by 33 to 74 mV. Restoring the replica would lower vcmi by about 50 mV, which was not done.
 
 **A second DC state at −40 °C (open).** At fast, −40 °C and mismatch seed 4, a DC sweep of temperature that started at −40 °C after an op at 125 °C found Vref at 0.444 V instead of 0.470 V, and at tt seed 9 the op at −40 °C gave μ = 0.317 instead of about 0.35. Both came back to the working point one step later. The trim bench now sweeps down from 125 °C. Whether the cell can power up into that state was not traced.
 
