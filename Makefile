@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cistherm_ctrl.sv rtl/cistherm_cosim.sv
 
-.PHONY: all setup rtl sim supply test check clean
+.PHONY: all setup rtl sim supply crossed test check clean
 
 all: rtl
 
@@ -29,6 +29,15 @@ sim: setup rtl
 # two whole-circuit conversions at 1.08 and 1.32 V, 27 C
 supply: setup rtl
 	signoff sim benches/whole_circuit.toml supply --corner tt
+
+# short benches with the passives against the transistors, outside CI
+crossed: setup
+	@for corner in slow_rbest fast_rworst; do \
+	  signoff sim benches/crossed.toml trim --corner $$corner --at temp=25 --samples 0 || exit 1; \
+	  for bench in noise stability startup clocks; do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 test: setup
 	$(PYTHON) -m pytest

@@ -1,7 +1,7 @@
 * StrongARM comparator
 .subckt comparator vdd vss inp inn clk q qb
 * Single-finger junctions: as=ad=w*0.34u, ps=pd=2*w+0.68u
-* The preamplifier output sits at 0.45 to 0.9 V over corners, too low for an
+* The preamplifier output sits at 0.58 to 1.0 V over corners, too low at its low end for an
 * nMOS pair at ss and -40 C, so the latch has a pMOS input pair and resets low.
 
 * invert the strobe for the tail and the reset switches

@@ -12,16 +12,20 @@ XMt tail ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMinp outn inp tail vss sg13_lv_nmos w=2.06u l=1u ng=1 as=0.7p ad=0.7p ps=4.8u pd=4.8u
 XMinn outp inn tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* load with diodes in strong inversion
-XMlp outp outp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMln outn outn vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* load with diodes in moderate inversion
+* The pair's VGS falls by about 0.1 V from -40 to 125 C and its VDSAT rises,
+* while a load at high overdrive keeps its VSG, so the pair leaves saturation
+* at ss and 125 C. W/L is 0.4 to hold the load's overdrive near 80 mV, and L
+* is short to keep the output pole above 5 MHz.
+XMlp outp outp vdd vdd sg13_lv_pmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMln outn outn vdd vdd sg13_lv_pmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cancel part of the load gm
-* The cross-coupled pair has a quarter of the diode W/L. It lifts the gain
-* from about 2.8 to 4 without lowering the output common mode, which the
-* pair headroom at ss and 1.08 V cannot spare.
-XMxp outp outn vdd vdd sg13_lv_pmos w=0.25u l=10u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XMxn outn outp vdd vdd sg13_lv_pmos w=0.25u l=10u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* cancel half the load gm
+* The cross-coupled pair has half the diode W/L at the same L, so the ratio
+* holds over corners. It restores the gain that the low-overdrive load gives
+* up (3.8 to 5.3 over corners) and stays far from latching.
+XMxp outp outn vdd vdd sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMxn outn outp vdd vdd sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads
 Cw_outp outp vss 2f

@@ -55,28 +55,34 @@ Every figure below comes from the schematic: the sensing element is not drawn ye
 
 | row | limit | worst | where |
 |---|---|---|---|
-| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0036 | fast, seed 4 |
+| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0034 | fast, seed 4 |
 | trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0076 | fast, seed 10 |
 | vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.358 V | slow, seed 10 |
-| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.317 | tt, seed 9 |
-| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.623 | fast, seed 3 |
-| element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 1.22 °C, not met | slow, seed 9 (0.79 °C at tt, 0.51 °C at fast) |
-| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.21 °C | fast, seed 4 |
-| element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 7.6 | fast, seed 8 |
-| element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.039 °C | slow |
-| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 80.3° | slow |
-| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 81.8° | slow |
-| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.9° | slow |
-| pm_element: the element's regulation loop | ≥ 60° | 77.8° | tt |
-| ota_gain: OTA DC gain | ≥ 54 dB | 59.2 dB | fast |
-| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 94 mV | fast |
-| ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.554 mV, not met | fast |
+| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.351 | tt, seed 9 |
+| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.621 | slow, seed 4 |
+| mu_mid: μ at the middle code, 25 °C | 0.405 to 0.495 | 0.414 to 0.494 | slow, fast |
+| element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 0.78 °C | slow, seed 9 |
+| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.15 °C | fast, seed 4 |
+| element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 6.8 | fast, seed 8 |
+| element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.036 °C | slow |
+| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 81.3° | slow |
+| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 82.8° | slow |
+| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 79.1° | slow |
+| pm_element: the element's regulation loop | ≥ 60° | 78.4° | tt |
+| ota_gain: OTA DC gain | ≥ 54 dB | 60.1 dB | fast |
+| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 169 mV | fast |
+| ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.40 mV | fast |
 | startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner |
-| startup_off: start-up branch current after the ramp | ≤ 2.5 nA | 0.048 nA | fast |
-| clock gap, shortest and longest | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
-| early phase lead | ≥ 5 ns | 14.7 ns | fast |
+| startup_fast, startup_slow: the same on a 5 µs and a 10 ms ramp | ≤ 100 µs | 40.9 µs, 0 µs | fast, every corner |
+| startup_off: start-up branch current after the ramp | ≤ 2.5 nA | 0.11 nA | fast |
+| clock_gap_min, clock_gap_max: shortest and longest non-overlap gap | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
+| clock_early: early phase lead | ≥ 5 ns | 14.7 ns | fast |
+| comparator_ok, latch_ok: comparator and gap latch checks | 1 | 1 | every corner |
+| comparator_decision: strobe to decision | ≤ 40 ns | 9.9 ns | slow |
+| preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT | ≥ 0 mV | 239 mV, 152 mV | slow |
+| preamp_pair_headroom_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 56 mV | slow at 125 °C |
 
-The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.5145 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
+The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4767 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
 
 ### Whole-circuit runs outside CI
 

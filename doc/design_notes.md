@@ -71,6 +71,22 @@ The element uses the last, with κ = −0.4767 fitted by `tools/fit_curvature.py
 
 **A second DC state at −40 °C (open).** At fast, −40 °C and mismatch seed 4, a DC sweep of temperature that started at −40 °C after an op at 125 °C found Vref at 0.444 V instead of 0.470 V, and at tt seed 9 the op at −40 °C gave μ = 0.317 instead of about 0.35. Both came back to the working point one step later. The trim bench now sweeps down from 125 °C. Whether the cell can power up into that state was not traced.
 
+**The start-up branch's current cannot be read at the ports.** A bench source between the element's ports amp and pg carries what the amplifier supplies to the mirror gates at rest, which was meant to stand in for the start-up pull-down's current. It read 2.8 nA at tt and 11.5 nA at fast, against 0.001 and 0.11 nA through the pull-down itself, because the gates of the mirror's 1,750 µm² of devices leak more than the pull-down. startup_off therefore still reads the pull-down's drain current, which works on the schematic only.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow (2026-12-20, schematic, nominal devices). The temperature and supply crossings ran as `signoff sim signoff/cistherm.toml BENCH --corner slow --at temp=125` and `--corner fast --at temp=-40 --at vdd=1.08`, and the passives against the transistors as `make crossed` (benches/crossed.toml, corners slow_rbest: ss, 1.08 V, −40 °C with best-case resistors and capacitors, and fast_rworst: ff, 1.32 V, 125 °C with worst-case ones). The trim bench runs at 25 °C in each case and sweeps the temperature itself.
+
+| bench | ss, 125 °C | ff, −40 °C, 1.08 V | slow_rbest | fast_rworst |
+|---|---|---|---|---|
+| trim | see the trim bench's own sweep | residual 0.27 °C, μ at the middle code 0.491 | residual 1.14 °C, not met; μ at the middle code 0.413 | residual 0.14 °C; μ at the middle code 0.4959, just over 0.495 |
+| noise | 0.027 °C | 0.029 °C | 0.035 °C | 0.019 °C |
+| stability | OTA gain 51.7 dB, under 54 dB; margins met | every row met | every row met | every row met |
+| startup | every row met | every row met | every row met | every row met |
+| clocks | preamplifier input pair 84 mV out of saturation, gain 1.78; mended (see the preamplifier note) | every row met | every row met | every row met |
+
+The element's current follows the resistors' corner, so with best-case resistors at ss the sensing pair and M6 run at about 10 % more current, which bends the reading differently from tt at −40 °C.
+
 ## OTA and reference
 
 **Duplicate instance names.** The netlist stopped with "device already exists", because SPICE names ignore case and XMNPa met XMNpa. The vcp bias devices were renamed.
@@ -101,8 +117,8 @@ The element uses the last, with κ = −0.4767 fitted by `tools/fit_curvature.py
 
 **Gap too long.** The first RC (294 fF) gave a 112 ns gap at tt and 127 ns at slow, because the long-channel detector switches below vdd/2, at about 1.2 RC. The capacitor was cut to 188 fF, which gives 71 to 93 ns over the corners (clocks bench).
 
-**Preamplifier gain.** Plain diode loads gave a gain of 2.5 to 3.0, and longer loads pushed the input pair out of saturation at the slow corner. A cross-coupled pMOS pair at a quarter of the diode W/L brings the gain to 3.9 to 4.5 with 54 mV of pair headroom at slow.
+**Preamplifier gain.** Plain diode loads gave a gain of 2.5 to 3.0, and longer loads pushed the input pair out of saturation at the slow corner. A cross-coupled pMOS pair at a quarter of the diode W/L brings the gain to 3.9 to 4.5 with 54 mV of pair headroom at slow. At slow and 125 °C, a crossed corner, that pair then sat 84 mV out of saturation with a gain of 1.78, because the diode load's VSG, at about 0.24 V of overdrive, fell only 29 mV from −40 to 125 °C while the pair's VGS fell 105 mV. Diode loads of 1u/2.5u (about 80 mV of overdrive), whose VSG follows the threshold, and a cross-coupled pair at half their W/L give 56 mV of pair headroom and a gain of 3.85 there, and 4.5 to 5.3 elsewhere (clocks bench at the three corners and both temperature crossings). The clocks bench biases the preamplifier with a fixed 0.5 µA, while the element's output gives 0.59 µA at ss and 125 °C; a scratch deck at 0.6 µA still gave 47 mV and a gain of 4.0.
 
-**nMOS StrongARM out of headroom.** The preamplifier output sits at 0.49 V at the slow corner, too low for an nMOS input pair. The StrongARM has a pMOS input pair and resets low.
+**nMOS StrongARM out of headroom.** The preamplifier output sat at 0.49 V at the slow corner with the first loads, too low for an nMOS input pair. The StrongARM has a pMOS input pair and resets low.
 
 **Control-block comparisons.** `let x = (a > b)` is read by ngspice as output redirection. Decks compare with `gt` and `lt`.
