@@ -135,9 +135,9 @@ XMib3b ib3 pg ib3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMib4a ib4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMib4b ib4 pg ib4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Vref: R2, 78 units, over diode M6
+* Vref: R2, 79 units, over diode M6
 * M6 at W/L = 640 runs in weak inversion, whose bow offsets that of Vptat
-XRr2_0 vref r2_1 vss rppd w=1u l=125.1u b=0
+XRr2_0 vref r2_1 vss rppd w=1u l=129.9u b=0
 XRr2_1 r2_1 r2_2 vss rppd w=1u l=125.1u b=0
 XRr2_2 r2_2 s6 vss rppd w=1u l=125.1u b=0
 XM6 vss_sense vss_sense s6 s6 sg13_lv_pmos w=640u l=1u ng=64 as=112.2p ad=112.2p ps=682.4u pd=682.4u

@@ -14,7 +14,7 @@ HEAD_UM = 0.2727
 P = dict(
     n1=106,        # R1 units
     n0=110,        # R0 units
-    n2=78,         # R2 units
+    n2=79,         # R2 units
     nfix=59,       # R3 units below tap 0
     ntop=1,        # R3 units above tap 15
     ru_w=1.0, ru_l=4.55,       # resistor unit (um)

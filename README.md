@@ -55,14 +55,14 @@ Every figure below comes from the schematic: the sensing element is not drawn ye
 
 | row | limit | worst | where |
 |---|---|---|---|
-| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0034 | fast, seed 4 |
-| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0076 | fast, seed 10 |
-| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.358 V | slow, seed 10 |
-| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.351 | tt, seed 9 |
-| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.621 | slow, seed 4 |
-| mu_mid: μ at the middle code, 25 °C | 0.405 to 0.495 | 0.414 to 0.494 | slow, fast |
+| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0036 | fast, seed 10 |
+| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0075 | fast, seed 10 |
+| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.359 V | slow, seed 6 |
+| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.341 | fast, seed 5 |
+| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.620 | tt, seed 3 |
+| mu_mid: μ at the middle code, 25 °C | 0.405 to 0.495 | 0.411 to 0.490 | slow, fast |
 | element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 0.78 °C | slow, seed 9 |
-| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.15 °C | fast, seed 4 |
+| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.11 °C | tt, seed 4 |
 | element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 6.8 | fast, seed 8 |
 | element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.036 °C | slow |
 | pm_integrator1: OTA on the first integrator's load | ≥ 60° | 81.3° | slow |
@@ -82,7 +82,7 @@ Every figure below comes from the schematic: the sensing element is not drawn ye
 | preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT | ≥ 0 mV | 239 mV, 152 mV | slow |
 | preamp_pair_headroom_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 56 mV | slow at 125 °C |
 
-The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4767 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
+The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4713 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
 
 ### Whole-circuit runs outside CI
 

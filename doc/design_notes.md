@@ -63,9 +63,9 @@ A tighter tolerance did what the capacitance did not. At slow and −40 °C, the
 |---|---|---|---|---|
 | 160u/1u | 65 | 128 | 1.22 °C | slow |
 | 320u/1u | 72 | 100 | 0.97 °C | slow |
-| 640u/1u | 78 | 110 | 0.78 °C | slow |
+| 640u/1u | 79 | 110 | 0.78 °C | slow |
 
-The element uses the last, with κ = −0.4767 fitted by `tools/fit_curvature.py` on the trim bench's nominal run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --samples 0`). μ at the middle code then lies between 0.414 (slow) and 0.494 (fast), inside the 10 % that the ladder can trim but with little margin at fast. Wider M6 (960u and 1280u) lowered the bow at tt further but bent the fast corner away from tt's constant (0.6 to 1.2 °C at fast). A constant applied to the reading in °C, T₁ + k·(T₁ − 25)(T₁ − 125), which does not scale with each part's gain, gave nearly the same worst case on the same thirty sweeps (0.91 against 0.96 °C for the second setting), so the reading keeps its term in μ.
+The element uses the last, with κ = −0.4713 fitted by `tools/fit_curvature.py` on the trim bench's nominal run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --samples 0`). μ at the middle code then lies between 0.411 (slow) and 0.490 (fast), inside the 10 % that the ladder can trim with about 0.005 to spare at each end. R2 went from 78 to 79 units to centre that window, because with 78 the fast corner with worst-case resistors gave 0.4959. Wider M6 (960u and 1280u) lowered the bow at tt further but bent the fast corner away from tt's constant (0.6 to 1.2 °C at fast). A constant applied to the reading in °C, T₁ + k·(T₁ − 25)(T₁ − 125), which does not scale with each part's gain, gave nearly the same worst case on the same thirty sweeps (0.91 against 0.96 °C for the second setting), so the reading keeps its term in μ.
 
 **The first OTA's offset missed its row.** Over seeds 1 to 10 the 20u/8u input pair gave σ(Vos) of 0.54 to 0.55 mV at every corner against 0.5 mV, and the pair alone accounted for about 0.44 mV. An 80u/4u pair (320 µm² each) in deeper weak inversion gives 0.38 to 0.40 mV (offset bench, `signoff sim signoff/cistherm.toml offset`) and 0.33 mV over 200 seeds at tt, with 11 % more gate load on the integrator's virtual ground and unity-gain frequencies 4 to 9 % higher. Twice the area at the old shape (40u/8u) cut ugf_int1 by 18 %, and wider top-source resistors did not help. The reference's replica XMR (20u/8u) no longer matches the pair's current density, so the pair's tail headroom rose by 33 to 74 mV. Restoring the replica would lower vcmi by about 50 mV, which was not done.
 
@@ -79,7 +79,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 
 | bench | ss, 125 °C | ff, −40 °C, 1.08 V | slow_rbest | fast_rworst |
 |---|---|---|---|---|
-| trim | see the trim bench's own sweep | residual 0.27 °C, μ at the middle code 0.491 | residual 1.14 °C, not met; μ at the middle code 0.413 | residual 0.14 °C; μ at the middle code 0.4959, just over 0.495 |
+| trim | see the trim bench's own sweep | residual 0.27 °C, μ at the middle code 0.491 | residual 1.14 °C, not met; μ at the middle code 0.411 | residual 0.16 °C; μ at the middle code 0.492 |
 | noise | 0.027 °C | 0.029 °C | 0.035 °C | 0.019 °C |
 | stability | OTA gain 51.7 dB, under 54 dB; margins met | every row met | every row met | every row met |
 | startup | every row met | every row met | every row met | every row met |
