@@ -91,18 +91,10 @@ alterparam b1 = $&b1
 alterparam b2 = $&b2
 alterparam b3 = $&b3
 reset
-option temp=-40
-op
-let mu_cold = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
-echo "mu_cold = $&mu_cold"
-option temp=125
-op
-let mu_hot = (v(vptat) - v(vss_sense)) / (v(vref) - v(vss_sense))
-let vptat_hot_v = v(vptat) - v(vss_sense)
-echo "mu_hot = $&mu_hot"
-echo "vptat_hot_v = $&vptat_hot_v"
 
 * sweep the temperature down from 125 C with the chosen code
+* An op started cold can fail over to a transient op at a false point, so the
+* ends of the range are read from the sweep, which follows the converged point.
 set wr_singlescale
 set wr_vecnames
 dc temp 125 -40 -5
@@ -111,6 +103,13 @@ let vref = v(vref) - v(vss_sense)
 let vsd1 = v(xdut.s1) - v(vss_sense)
 let vsd2 = v(xdut.sb) - v(vss_sense)
 wrdata temperature.dat mu vref vsd1 vsd2
+let last = length(mu) - 1
+let mu_cold = mu[last]
+let mu_hot = mu[0]
+let vptat_hot_v = v(vptat)[0] - v(vss_sense)[0]
+echo "mu_cold = $&mu_cold"
+echo "mu_hot = $&mu_hot"
+echo "vptat_hot_v = $&vptat_hot_v"
 
 * step the supply at 27 C
 option temp=27
