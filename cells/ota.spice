@@ -10,33 +10,36 @@ XMB0b b0m ib b0s vss sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 XRB0 b0s vss vss rppd w=0.5u l=389u b=0
 
 * pMOS source bias, 0.5 uA
+* Every pMOS on vbp has the top sources' 10u fingers, or half of one.
 XMB1a vbp ib b1m vss sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMB1b b1m ib b1s vss sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRB1 b1s vss vss rppd w=0.5u l=389u b=0
 XRPB vdd pbs vss rppd w=0.5u l=389u b=0
-XMPB vbp vbp pbs vdd sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPB vbp vbp pbs vdd sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * nMOS cascode bias, 0.25 uA
 * A cascode replica over a resistor puts the sink drains near 0.3 V. The PTAT
 * drop follows the sinks' own degeneration drop and saturation voltage.
 XRPN vdd pns vss rppd w=0.5u l=778u b=0
-XMPN vcn vbp pns vdd sg13_lv_pmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPN vcn vbp pns vdd sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMNC vcn vcn ncs vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRNC ncs vss vss rppd w=0.5u l=2240u b=0
 
 * CMFB level, 0.125 uA
 * Unit of the CMFB control device, so vcmb is that device's nominal gate level.
 XRPM vdd pms vss rppd w=0.5u l=1556u b=0
-XMPM vcmb vbp pms vdd sg13_lv_pmos w=2.5u l=10u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMPM vcmb vbp pms vdd sg13_lv_pmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMCR vcmb vcmb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pMOS cascode bias, 0.25 uA
-* Long narrow diode in strong inversion sets the fold nodes near vdd - 0.35 V.
+* Long narrow diode in strong inversion puts the fold nodes near vdd - 0.25 V at
+* -40 C and vdd - 0.36 V at 125 C. Its length splits that room between the top
+* sources and the cascodes at the slow corner.
 XMQa vcp ib qm vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMQb qm ib qs vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRQ qs vss vss rppd w=0.5u l=778u b=0
-XMPCa vcp vcp pcm vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPCb pcm vcp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPCa vcp vcp pcm vdd sg13_lv_pmos w=0.5u l=8.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPCb pcm vcp vdd vdd sg13_lv_pmos w=0.5u l=8.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input pair
 * 320 um2 each for offset. A wide, short gate keeps the pair in deep weak inversion,
@@ -56,14 +59,19 @@ XMC tail ctrl vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.04p ad=2.04p ps=14.04u pd
 
 * top current sources, 1 uA
 * Source degeneration lowers their gm, and so their share of the input offset.
+* Wide for a low saturation voltage, because at slow and -40 C the fold nodes have
+* little room between these and the cascodes.
 XRPP vdd spp vss rppd w=0.5u l=195u b=0
-XMPP foldp vbp spp vdd sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMPP foldp vbp spp vdd sg13_lv_pmos w=40u l=10u ng=4 as=10.2p ad=10.2p ps=62.04u pd=62.04u
 XRPN2 vdd spn vss rppd w=0.5u l=195u b=0
-XMPN2 foldn vbp spn vdd sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMPN2 foldn vbp spn vdd sg13_lv_pmos w=40u l=10u ng=4 as=10.2p ad=10.2p ps=62.04u pd=62.04u
 
 * pMOS cascodes
-XMCPp outp vcp foldp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMCPn outn vcp foldn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* At 4u/2u, VSG falls less with temperature than that of a shorter or wider device,
+* so the fold nodes stay high enough for the input pair at 125 C. The length also
+* adds output resistance.
+XMCPp outp vcp foldp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCPn outn vcp foldn vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nMOS cascodes
 XMCNp outp vcn snp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

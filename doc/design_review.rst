@@ -197,3 +197,43 @@ A clock generator with two shared RC ramps and no detectors was built in a scrat
      - Minor
      - Lengthen the short holding devices, or set the budget line from a measurement with real loads.
      - None while the cell is not adopted. ``power`` judges the whole IP only.
+
+Review of the redesigned sensing element
+----------------------------------------
+
+The element was redesigned for F1, F2, F9 and F10: the sensing pair's drains return to vss_sense, I1 is 0.5 µA with 16 µm mirror units, the error amplifier's pair is 30 µm long, and M6 runs in weak inversion. A reviewer who had no part in it read the specification, the plan and the netlist of commit 21d55cb (M6 at 160u/1u, R2 of 65 units, R0 of 128 units), and checked it in its own DC and transient decks at the three corners, both ends of the temperature range and ten seeds. The element changed after that netlist was read (M6 at 640u/1u, R2 of 79 units, R0 of 110 units), so E1 and E5 were measured again on the present cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The element residual passes only for κ within a narrow band. On the reviewed netlist, κ between −0.491 and −0.464 kept every corner and seed within 0.8 °C, while the fit at tt alone gave −0.503 and 0.99 °C at slow, because the bow of Vref grows from slow to fast. On the present cell the fit at tt gives κ = −0.4713 and the worst seed 0.78 °C at slow.
+     - Serious
+     - M6 was widened so that the bow is smaller and alike at the corners (design notes). The margin stays small, and the constant is fitted at tt as the plan asks.
+     - ``element_residual`` at every corner and seed.
+   * - E2
+     - After the whole-circuit benches' 5 µs ramp, the element's μ is within 0.005 of its DC value only after 25 to 45 µs, while the conversion starts at 12.2 µs. At fast and 125 °C μ is then 0.374 against 0.674. The start-up detector lets go at about 14 % of I1.
+     - Serious
+     - Open. The conversion must start once the element and the reference have settled (F5).
+     - ``startup_fast`` judges 1 % settling within 100 µs of the ramp (40.9 µs at worst). The whole-circuit benches' start is not covered yet (F5).
+   * - E3
+     - The second operating point seen at fast, −40 °C, seed 4, is ngspice's fallback to a transient op after failed gmin and source stepping, not a state of the cell. The same fallback gave the trim bench a false μ at −40 °C for one seed.
+     - Minor
+     - The trim bench reads its cold and hot figures from a sweep down from 125 °C.
+     - ``mu_low`` and ``element_residual``, both from that sweep.
+   * - E4
+     - The amplifier's systematic offset moves with corner and temperature (0.43 to 2.30 mV, 0.85 to 2.50 % of ΔVGS), because its 1.5u load sets the balance 38 to 62 mV away from the mirror gates. The gates' tunnelling current, 0.87 to 11.6 nA, must also be supplied by the amplifier.
+     - Minor
+     - A load at the core density put the element into a false state at fast and failed start-up at slow (design notes), so the load stays.
+     - ``element_residual``, ``element_supply`` and ``startup``.
+   * - E5
+     - The top device of the amplifier's input stack keeps 15 mV of saturation margin at ss and 125 °C, and the tail keeps 26 to 51 mV at ff and 125 °C.
+     - Minor
+     - Open. A lift that rises less with temperature would share the margin better.
+     - No row judges the amplifier's margins. ``element_supply`` and ``element_residual`` move when they are lost.

@@ -58,19 +58,20 @@ Every figure below comes from the schematic: the sensing element is not drawn ye
 | analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0036 | fast, seed 10 |
 | trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0075 | fast, seed 10 |
 | vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.359 V | slow, seed 6 |
-| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.341 | fast, seed 5 |
+| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.351 | slow, seed 9 |
 | mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.620 | tt, seed 3 |
 | mu_mid: μ at the middle code, 25 °C | 0.405 to 0.495 | 0.411 to 0.490 | slow, fast |
 | element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 0.78 °C | slow, seed 9 |
 | element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.11 °C | tt, seed 4 |
 | element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 6.8 | fast, seed 8 |
 | element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.036 °C | slow |
-| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 81.3° | slow |
-| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 82.8° | slow |
-| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 79.1° | slow |
+| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 77.2° | slow |
+| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 79.3° | slow |
+| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 73.4° | slow |
 | pm_element: the element's regulation loop | ≥ 60° | 78.4° | tt |
-| ota_gain: OTA DC gain | ≥ 54 dB | 60.1 dB | fast |
-| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 169 mV | fast |
+| ota_gain: OTA DC gain | ≥ 54 dB | 60.3 dB | fast |
+| ota_gain_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 54 dB | 62.2 dB | slow at 125 °C |
+| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 172 mV | fast |
 | ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.40 mV | fast |
 | startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner |
 | startup_fast, startup_slow: the same on a 5 µs and a 10 ms ramp | ≤ 100 µs | 40.9 µs, 0 µs | fast, every corner |

@@ -69,7 +69,9 @@ The element uses the last, with κ = −0.4713 fitted by `tools/fit_curvature.py
 
 **The first OTA's offset missed its row.** Over seeds 1 to 10 the 20u/8u input pair gave σ(Vos) of 0.54 to 0.55 mV at every corner against 0.5 mV, and the pair alone accounted for about 0.44 mV. An 80u/4u pair (320 µm² each) in deeper weak inversion gives 0.38 to 0.40 mV (offset bench, `signoff sim signoff/cistherm.toml offset`) and 0.33 mV over 200 seeds at tt, with 11 % more gate load on the integrator's virtual ground and unity-gain frequencies 4 to 9 % higher. Twice the area at the old shape (40u/8u) cut ugf_int1 by 18 %, and wider top-source resistors did not help. The reference's replica XMR (20u/8u) no longer matches the pair's current density, so the pair's tail headroom rose by 33 to 74 mV. Restoring the replica would lower vcmi by about 50 mV, which was not done.
 
-**A second DC state at −40 °C (open).** At fast, −40 °C and mismatch seed 4, a DC sweep of temperature that started at −40 °C after an op at 125 °C found Vref at 0.444 V instead of 0.470 V, and at tt seed 9 the op at −40 °C gave μ = 0.317 instead of about 0.35. Both came back to the working point one step later. The trim bench now sweeps down from 125 °C. Whether the cell can power up into that state was not traced.
+**A false operating point at −40 °C.** At fast, −40 °C and mismatch seed 4, a DC sweep of temperature that started at −40 °C found Vref at 0.444 V instead of 0.470 V, and at tt seed 9 the trim bench's op at −40 °C gave μ = 0.317 instead of 0.351. The element's review traced both to ngspice falling back to a transient op when gmin and source stepping fail, not to a state of the cell: with the mirror gates forced and swept at every corner, temperature and seed, each case had exactly one stable crossing. The trim bench now sweeps down from 125 °C and reads its cold and hot figures from that sweep.
+
+**A load at the core density left the element in a false state.** Two core units as the amplifier's load put both pair drains at the mirror gates' voltage, which cut the systematic offset in the review's trial, but in the trim bench two of ten seeds at fast gave μ of 0.85 at the middle code and start-up at slow did not reach the DC working point. The load stays at 1.5u/8u.
 
 **The start-up branch's current cannot be read at the ports.** A bench source between the element's ports amp and pg carries what the amplifier supplies to the mirror gates at rest, which was meant to stand in for the start-up pull-down's current. It read 2.8 nA at tt and 11.5 nA at fast, against 0.001 and 0.11 nA through the pull-down itself, because the gates of the mirror's 1,750 µm² of devices leak more than the pull-down. startup_off therefore still reads the pull-down's drain current, which works on the schematic only.
 
@@ -81,7 +83,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 |---|---|---|---|---|
 | trim | see the trim bench's own sweep | residual 0.27 °C, μ at the middle code 0.491 | residual 1.14 °C, not met; μ at the middle code 0.411 | residual 0.16 °C; μ at the middle code 0.492 |
 | noise | 0.027 °C | 0.029 °C | 0.035 °C | 0.019 °C |
-| stability | OTA gain 51.7 dB, under 54 dB; margins met | every row met | every row met | every row met |
+| stability | OTA gain 51.7 dB, under 54 dB, mended (see the OTA notes); margins met | every row met | every row met | every row met |
 | startup | every row met | every row met | every row met | every row met |
 | clocks | preamplifier input pair 84 mV out of saturation, gain 1.78; mended (see the preamplifier note) | every row met | every row met | every row met |
 
@@ -91,7 +93,7 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 **Duplicate instance names.** The netlist stopped with "device already exists", because SPICE names ignore case and XMNPa met XMNpa. The vcp bias devices were renamed.
 
-**Top current sources in triode.** The first vcp diode (1u/10u) left the top pMOS with 0.06 V VDS. The diode became a 0.5u/20u stack, which puts the fold nodes near vdd − 0.35 V.
+**Top current sources in triode.** The first vcp diode (1u/10u) left the top pMOS with 0.06 V VDS. The diode became a 0.5u/20u stack, which puts the fold nodes near vdd − 0.35 V. At ss, 1.08 V and 125 °C, a crossed corner, the OTA's gain then fell to 51.7 dB against 54 dB. The long diode that sets the pMOS cascodes' gate ran in strong inversion, so its VSG rose with temperature while the cascodes' own VSG fell, and the fold nodes dropped by about 120 mV from −40 to 125 °C, which left the input pair at 128 mV of VDS and the cascodes in triode. Cascodes of 4u/2u, bias diodes of 8.5u length and every pMOS on vbp twice as wide give 62.2 dB there and 60.3 to 75.5 dB at the other corners and crossings, with the margins and unity-gain frequencies within 2 % of before (stability bench). The output stack still sits out of saturation at fast and 125 °C, where vcmo is 0.383 V and the sink and its cascode need about 0.44 V, and vcmo spans about 270 mV over the corners, which the reference would have to narrow.
 
 **Slow common-mode loop.** With a degenerated control device at 0.25 µA, the common-mode loop crossed at 105 kHz. The control device became an undegenerated 0.5 µA weak-inversion device with its own replica diode, which gives a 1.2 to 2 MHz crossing.
 
