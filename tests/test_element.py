@@ -251,10 +251,14 @@ def test_missing_column_fails():
         element.read_sweep(path, ["vsd1", "vsd2"])
 
 
-def test_garbled_number_fails(tmp_path):
-    with pytest.raises(waves.WaveError, match="not a number"):
-        element.read_sweep(CASES / "element_garbled_temperature.dat")
-    shutil.copy(CASES / "element_garbled_temperature.dat", tmp_path / "temperature.dat")
+@pytest.mark.parametrize("case, message", [
+    ("element_garbled_temperature.dat", "not a number"),
+    ("element_short_temperature.dat", "temperatures"),
+])
+def test_bad_sweep_file_fails(tmp_path, case, message):
+    with pytest.raises(waves.WaveError, match=message):
+        element.read_sweep(CASES / case)
+    shutil.copy(CASES / case, tmp_path / "temperature.dat")
     write_supply(tmp_path, 0.45, 0.451)
     assert element.main(["element", "trim", str(tmp_path)]) == 1
 
@@ -265,12 +269,6 @@ def test_value_that_is_not_finite_fails(tmp_path):
         element.read_sweep(path, ["vsd1", "vsd2"])
 
 
-def test_too_few_temperatures_fail(tmp_path):
-    with pytest.raises(waves.WaveError, match="temperatures"):
-        element.read_sweep(CASES / "element_short_temperature.dat")
-    shutil.copy(CASES / "element_short_temperature.dat", tmp_path / "temperature.dat")
-    write_supply(tmp_path, 0.45, 0.451)
-    assert element.main(["element", "trim", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("temperatures", [

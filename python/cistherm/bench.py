@@ -178,24 +178,30 @@ def supply(folder, cycles):
     report("shift_c", abs(sinc2.reading_c(high.mu_residue) - sinc2.reading_c(low.mu_residue)))
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("sensor", "supply"):
-        print(__doc__, file=sys.stderr)
+def run(argv, usage, actions):
+    """Run the figure command named in argv on its run folder and return the exit status."""
+    if len(argv) not in (2, 3) or argv[1] not in actions:
+        print(usage, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    cycles = int(os.environ.get("CISTHERM_CYCLES", "200"))
     try:
-        if argv[1] == "sensor":
-            sensor(folder, cycles, float(os.environ.get("SIGNOFF_VDD", "1.2")))
-        else:
-            supply(folder, cycles)
+        actions[argv[1]](folder)
     except waves.WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    cycles = int(os.environ.get("CISTHERM_CYCLES", "200"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return run(argv, __doc__, {
+        "sensor": lambda folder: sensor(folder, cycles, vdd),
+        "supply": lambda folder: supply(folder, cycles),
+    })
 
 
 if __name__ == "__main__":

@@ -20,10 +20,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .bench import report
+from .bench import report, run
 from .curvature import KAPPA
 from .sinc2 import MU_NOMINAL
-from .waves import WaveError
+from .waves import WaveError, read_table
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 ZERO_CELSIUS_K = 273.15
@@ -53,24 +53,10 @@ class Sweep:
 
 def read_columns(path, names):
     """Return the named columns of a wrdata file, in any order, ignoring the others."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = handle.read().split()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    if not header:
-        raise WaveError(f"{path}: the first line must name the columns")
+    header, table = read_table(path)
     missing = [name for name in names if name not in header]
     if missing:
         raise WaveError(f"{path}: no column {', '.join(missing)}; it has {' '.join(header)}")
-    try:
-        values = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise WaveError(f"{path}: a value is not a number ({error})") from error
-    if values.size == 0 or values.size % len(header):
-        raise WaveError(f"{path}: {values.size} values do not fill rows of {len(header)} columns")
-    table = values.reshape(-1, len(header))
     columns = {name: table[:, header.index(name)] for name in names}
     for name, values in columns.items():
         if not np.all(np.isfinite(values)):
@@ -220,22 +206,7 @@ def noise_figures(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("trim", "noise"):
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        if argv[1] == "trim":
-            trim_figures(folder)
-        else:
-            noise_figures(folder)
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(argv, __doc__, {"trim": trim_figures, "noise": noise_figures})
 
 
 if __name__ == "__main__":

@@ -7,23 +7,30 @@ class WaveError(ValueError):
     """A waveform file is missing, garbled or lacks a column."""
 
 
-def read(path):
-    """Return a dict of columns from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Return the column names and the rows of a wrdata file written with wr_vecnames."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = handle.read().split()
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise WaveError(f"{path}: the first line must name the columns, starting with time")
+    if not header:
+        raise WaveError(f"{path}: the first line must name the columns")
     try:
         values = np.array(rows, dtype=float)
     except ValueError as error:
         raise WaveError(f"{path}: a value is not a number ({error})") from error
     if values.size == 0 or values.size % len(header):
         raise WaveError(f"{path}: {values.size} values do not fill rows of {len(header)} columns")
-    table = values.reshape(-1, len(header))
+    return header, values.reshape(-1, len(header))
+
+
+def read(path):
+    """Return a dict of columns from a wrdata file written with wr_singlescale and wr_vecnames."""
+    header, table = read_table(path)
+    if header[0] != "time":
+        raise WaveError(f"{path}: the first line must name the columns, starting with time")
     if not np.all(np.isfinite(table)):
         raise WaveError(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) < 0):
