@@ -13,8 +13,15 @@
 
 .param code=8
 .param tramp=5u
-.param treset=8u
-.param tstart=12.2u
+
+* hold the logic in reset until the element and the references have settled
+* After the 5 us ramp the element's mu is within 0.005 only after 25 to 45 us,
+* and vcmi within 1 mV only after about 60 us.
+.param treset=66u
+.param tstart=70.2u
+.csparam tconv={tstart+0.3u}
+.csparam tend={tstart+200.3u}
+.csparam tstop={tstart+201.8u}
 
 * supply ramp from zero
 Vsup vsup 0 pwl(0 0 {tramp} {vsupply})

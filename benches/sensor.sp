@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * ngspice limits the step to the print step, so that is kept coarse
-tran 100n 214u
+tran 100n $&tstop
 
 * waveforms for the figures that need phase edges
 let phi1 = v(xip.xmod.phi1)
@@ -25,7 +25,10 @@ let rst = v(xip.xmod.rst)
 let y1 = v(xip.xmod.y1p) - v(xip.xmod.y1n)
 let y2 = v(xip.xmod.y2p) - v(xip.xmod.y2n)
 let vin1 = (v(xip.xmod.xint1.inp) + v(xip.xmod.xint1.inn))/2
-wrdata sensor.dat phi1 phi2 vptat vref vsense bs sel rst y1 y2 vin1
+let vcmi = v(xip.xmod.vcmi)
+let vcmo = v(xip.xmod.vcmo)
+let vcmp = v(xip.xmod.vcmp)
+wrdata sensor.dat phi1 phi2 vptat vref vsense bs sel rst y1 y2 vin1 vcmi vcmo vcmp
 
 * decimator output at the end of the run
 let code_vec = (v(data0) gt vhalf)*1 + (v(data1) gt vhalf)*2 + (v(data2) gt vhalf)*4 + (v(data3) gt vhalf)*8 + (v(data4) gt vhalf)*16 + (v(data5) gt vhalf)*32 + (v(data6) gt vhalf)*64 + (v(data7) gt vhalf)*128 + (v(data8) gt vhalf)*256 + (v(data9) gt vhalf)*512 + (v(data10) gt vhalf)*1024 + (v(data11) gt vhalf)*2048 + (v(data12) gt vhalf)*4096 + (v(data13) gt vhalf)*8192 + (v(data14) gt vhalf)*16384 + (v(data15) gt vhalf)*32768 + (v(data16) gt vhalf)*65536 + (v(data17) gt vhalf)*131072 + (v(data18) gt vhalf)*262144 + (v(data19) gt vhalf)*524288
@@ -36,24 +39,24 @@ echo "data = $&data" > sensor.txt
 echo "done = $&done_end" >> sensor.txt
 
 * power over the conversion
-meas tran isup avg i(vsup) from=12.5u to=212.5u
+meas tran isup avg i(vsup) from=$&tconv to=$&tend
 let power_uw = -isup*supply*1e6
 echo "power_uw = $&power_uw"
 
 * common modes and headroom over the conversion
-meas tran vcmi_v avg v(xip.xmod.vcmi) from=12.5u to=212.5u
-meas tran vcmo_v avg v(xip.xmod.vcmo) from=12.5u to=212.5u
-meas tran vcmp_v avg v(xip.xmod.vcmp) from=12.5u to=212.5u
+meas tran vcmi_v avg v(xip.xmod.vcmi) from=$&tconv to=$&tend
+meas tran vcmo_v avg v(xip.xmod.vcmo) from=$&tconv to=$&tend
+meas tran vcmp_v avg v(xip.xmod.vcmp) from=$&tconv to=$&tend
 let y1cm = (v(xip.xmod.y1p) + v(xip.xmod.y1n))/2
 let y2cm = (v(xip.xmod.y2p) + v(xip.xmod.y2n))/2
 let vin2 = (v(xip.xmod.xint2.inp) + v(xip.xmod.xint2.inn))/2
-meas tran out1_cm_v avg y1cm from=12.5u to=212.5u
-meas tran out2_cm_v avg y2cm from=12.5u to=212.5u
-meas tran in2_cm_v avg vin2 from=12.5u to=212.5u
-meas tran pre_tail_v min v(xip.xmod.xpre.tail) from=12.5u to=212.5u
+meas tran out1_cm_v avg y1cm from=$&tconv to=$&tend
+meas tran out2_cm_v avg y2cm from=$&tconv to=$&tend
+meas tran in2_cm_v avg vin2 from=$&tconv to=$&tend
+meas tran pre_tail_v min v(xip.xmod.xpre.tail) from=$&tconv to=$&tend
 let y1abs = abs(y1)
 let y2abs = abs(y2)
-meas tran y1_peak_v max y1abs from=12.5u to=212.5u
-meas tran y2_peak_v max y2abs from=12.5u to=212.5u
+meas tran y1_peak_v max y1abs from=$&tconv to=$&tend
+meas tran y2_peak_v max y2abs from=$&tconv to=$&tend
 .endc
 .end

@@ -9,7 +9,7 @@ set wr_vecnames
 
 * low supply
 * ngspice limits the step to the print step, so that is kept coarse
-tran 100n 214u
+tran 100n $&tstop
 let vhalf = 0.54
 * waveforms for the figures that need phase edges
 let phi1 = v(xip.xmod.phi1)
@@ -36,7 +36,7 @@ echo "done = $&done_end" >> low.txt
 * high supply
 alterparam vsupply=1.32
 reset
-tran 100n 214u
+tran 100n $&tstop
 let vhalf = 0.66
 * waveforms for the figures that need phase edges
 let phi1 = v(xip.xmod.phi1)
