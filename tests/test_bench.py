@@ -9,7 +9,8 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 PERIOD = 1e-6
 FIGURES = ["mu", "mu_residue", "ratio", "mu_error", "mu_residue_error", "reading_c", "data",
-           "data_mismatch", "control_edge_ns", "controls_in_phase", "vin1_first_v"]
+           "data_mismatch", "control_edge_ns", "controls_in_phase", "vin1_first_v",
+           "settle_vptat_mv", "settle_vref_mv", "settle_vcmi_mv", "settle_vcmo_mv", "settle_vcmp_mv"]
 
 
 def pulse(time, rise, fall, edge=2e-9):
@@ -20,10 +21,12 @@ def pulse(time, rise, fall, edge=2e-9):
 
 
 def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, late_sel=False,
-                     drift=0.0):
+                     drift=0.0, vcmi_late=0.0):
     """Write a waveform and data file of an ideal conversion, as the deck lays them out.
 
     drift is the change of vptat from one cycle's end of phi1 to the next, in volts.
+    vcmi_late is how far vcmi still is below its final value at the first end of phi1,
+    decaying with a time constant of three cycles.
     """
     sel, y1_end, y2_end = modulator.convert(vptat + drift * np.arange(cycles), vref, cycles)
     total = idle + cycles + 2
@@ -59,6 +62,8 @@ def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, lat
         "vref": np.full_like(time, vref + vsense),
         "vsense": np.full_like(time, vsense), "bs": bs, "sel": selw, "rst": rst,
         "y1": y1, "y2": y2, "vin1": np.full_like(time, 0.65),
+        "vcmi": 0.65 - vcmi_late * np.exp(-(time - first_sample) / (3 * PERIOD)),
+        "vcmo": np.full_like(time, 0.55), "vcmp": np.full_like(time, 0.70),
     }
     save_waves(folder / f"{name}.dat", columns)
     (folder / f"{name}.txt").write_text(f"data = {sinc2.double_sum(sel)}\ndone = 1\n")
@@ -107,6 +112,34 @@ def test_sensor_figures_of_an_ideal_conversion(tmp_path, capsys):
     # control edges are drawn 30 ns from the nearest phase edge
     assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
     assert result.controls_outside_gap == 0
+
+
+def test_settling_at_the_start_is_measured(tmp_path):
+    write_conversion(tmp_path, "sensor", 0.315, 0.70, 40, vcmi_late=0.005)
+    result = bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)
+    # the first sample falls 1 ns before the end of phi1, where the decay has barely begun
+    assert result.settle_mv["vcmi"] == pytest.approx(5.0, rel=1e-3)
+    assert result.settle_mv["vcmo"] == pytest.approx(0.0, abs=1e-9)
+    assert result.settle_mv["vptat"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("late_low, late_high", [(0.003, 0.001), (0.001, 0.003)])
+def test_supply_settling_is_the_worse_run(tmp_path, capsys, late_low, late_high):
+    write_conversion(tmp_path, "low", 0.315, 0.70, 40, vcmi_late=late_low)
+    write_conversion(tmp_path, "high", 0.315, 0.70, 40, vcmi_late=late_high)
+    bench.supply(tmp_path, 40)
+    text = capsys.readouterr().out
+    settle = float(text.split("settle_vcmi_mv = ")[1].split()[0])
+    assert settle == pytest.approx(3.0, rel=1e-3)
+
+
+def test_settling_needs_the_common_modes(tmp_path):
+    write_conversion(tmp_path, "sensor", 0.315, 0.70, 40)
+    table = waves.read(tmp_path / "sensor.dat")
+    del table["vcmp"]
+    save_waves(tmp_path / "sensor.dat", table)
+    with pytest.raises(waves.WaveError, match="vcmp"):
+        bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)
 
 
 def test_a_late_control_edge_is_seen(tmp_path):

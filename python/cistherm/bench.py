@@ -3,7 +3,7 @@
 Usage: python3 -m cistherm.bench sensor|supply [RUN_FOLDER]
 
 The deck writes, for each conversion, a waveform file NAME.dat (columns time, phi1,
-phi2, vptat, vref, vsense, bs, sel, rst, y1, y2, vin1) and NAME.txt with the lines
+phi2, vptat, vref, vsense, bs, sel, rst, y1, y2, vin1, vcmi, vcmo, vcmp) and NAME.txt with the lines
 'data = N', the decimator's output, and 'done = 1'. The run folder defaults to $SIGNOFF_DIR.
 """
 
@@ -19,6 +19,8 @@ from . import sinc2, waves
 SUPPLY_HALF = 0.5
 GUARD = 1e-9
 CLOCK_PERIOD = 1e-6
+SETTLING = ("vptat", "vref", "vcmi", "vcmo", "vcmp")
+SETTLED_CYCLES = 20
 
 
 @dataclass
@@ -32,6 +34,7 @@ class Conversion:
     control_edge_ns: float
     controls_outside_gap: int
     vin1_first_v: float
+    settle_mv: dict
 
 
 def read_value(text, name, path):
@@ -108,6 +111,15 @@ def conversion(wave_path, data_path, cycles, vdd):
     vptat = waves.sample(time, waves.column(table, "vptat"), ends - GUARD) - sense
     vref = waves.sample(time, waves.column(table, "vref"), ends - GUARD) - sense
 
+    # distance of each input and common mode from its settled value in the first counted cycle
+    settle_mv = {}
+    for name in SETTLING:
+        values = waves.sample(time, waves.column(table, name), ends - GUARD)
+        if name in ("vptat", "vref"):
+            values = values - sense
+        settled = np.mean(values[-SETTLED_CYCLES:])
+        settle_mv[name] = float(abs(values[0] - settled) * 1e3)
+
     # Weight cycle i by N - i, as the sinc2 does, so that a drift of the inputs over the run
     # does not read as a converter error.
     ratio = float(np.average(vptat / vref, weights=cycles - np.arange(cycles)))
@@ -147,6 +159,7 @@ def conversion(wave_path, data_path, cycles, vdd):
         control_edge_ns=float(distance.min() * 1e9),
         controls_outside_gap=int(np.count_nonzero(phases_on)),
         vin1_first_v=float(vin1.min()),
+        settle_mv=settle_mv,
     )
 
 
@@ -168,6 +181,8 @@ def sensor(folder, cycles, vdd):
     report("control_edge_ns", result.control_edge_ns)
     report("controls_in_phase", result.controls_outside_gap)
     report("vin1_first_v", result.vin1_first_v)
+    for name in SETTLING:
+        report(f"settle_{name}_mv", result.settle_mv[name])
 
 
 def supply(folder, cycles):
@@ -176,6 +191,8 @@ def supply(folder, cycles):
     report("mu_low_supply", low.mu_residue)
     report("mu_high_supply", high.mu_residue)
     report("shift_c", abs(sinc2.reading_c(high.mu_residue) - sinc2.reading_c(low.mu_residue)))
+    for name in SETTLING:
+        report(f"settle_{name}_mv", max(low.settle_mv[name], high.settle_mv[name]))
 
 
 def run(argv, usage, actions):
