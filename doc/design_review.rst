@@ -130,8 +130,8 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F5
      - The conversion starts before the reference and the element have settled.
      - Serious
-     - Open. At 13 µs vcmi is still about 230 mV low at tt and slow, and at fast Vptat is 103 mV low. Smaller decoupling alone does not help in the whole circuit, where the modulator loads the reference (design notes).
-     - A settling row on the sensor and supply benches, not built yet.
+     - The whole-circuit benches hold the logic in reset until 66 µs and start the conversion at 70.2 µs, after the element (25 to 45 µs) and vcmi (about 60 µs) have settled, and the sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle (``settle_vptat_mv`` to ``settle_vcmp_mv``). Each run grows by 58 µs of simulated time.
+     - The settling rows come with the sensor bench in CI (``sensor_rows`` in the pending list).
    * - F6
      - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.
      - Minor
@@ -220,8 +220,8 @@ The element was redesigned for F1, F2, F9 and F10: the sensing pair's drains ret
    * - E2
      - After the whole-circuit benches' 5 µs ramp, the element's μ is within 0.005 of its DC value only after 25 to 45 µs, while the conversion starts at 12.2 µs. At fast and 125 °C μ is then 0.374 against 0.674. The start-up detector lets go at about 14 % of I1.
      - Serious
-     - Open. The conversion must start once the element and the reference have settled (F5).
-     - ``startup_fast`` judges 1 % settling within 100 µs of the ramp (40.9 µs at worst). The whole-circuit benches' start is not covered yet (F5).
+     - The whole-circuit benches start the conversion at 70.2 µs (F5).
+     - ``startup_fast`` judges 1 % settling within 100 µs of the ramp (40.9 µs at worst), and the sensor bench's settling figures, whose rows come with it in CI.
    * - E3
      - The second operating point seen at fast, −40 °C, seed 4, is ngspice's fallback to a transient op after failed gmin and source stepping, not a state of the cell. The same fallback gave the trim bench a false μ at −40 °C for one seed.
      - Minor
