@@ -123,10 +123,13 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | `.ci/run` in a clean clone, 2026-12-20 | 34 min | 5 min 19 s |
 | `.ci/run` in a clean clone of 5670afb, 2026-12-20 | 32 min | 5 min 4 s |
 | `.ci/run` in a clean clone of b85c606, 2026-12-20 | 30 min | 4 min 34 s |
+| `.ci/run` in a clean clone of c268a8b, 2026-12-20 | 30 min | 4 min 31 s |
+| `.ci/run` in a clean clone of 21d55cb, 2026-12-20, with scratch simulations sharing the machine | 26 min | 7 min 12 s |
+| `.ci/run` in a clean clone of a85e038, 2026-12-20 | 28 min | 4 min 50 s |
 | one 200-cycle sensor run (tt at −40, 27 and 125 °C, slow at 125 °C, fast at 27 and 125 °C), `signoff sim` of 2026-12-20, six to eight runs sharing the machine | 76 to 85 min each | about 95 to 105 min |
 
 A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget about four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. The design notes describe the scratch runs so far, including a candidate clock generator that failed the function and a tighter xtrtol that moved the stops without removing them. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. Every row of the short benches is met at the three corners and over the mismatch seeds, including the element's own rows and the two crossed-corner rows at ss and 125 °C. Outside CI, `make crossed` runs the short benches with the passives against the transistors, where the element residual misses at ss with best-case resistors (1.14 °C, design notes). The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. The design notes describe the scratch runs so far, including a candidate clock generator that failed the function and a tighter xtrtol that moved the stops without removing them. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
