@@ -35,6 +35,8 @@ With ideal phases and the integrators held in reset, the circuit still needed ab
 
 A tighter tolerance did what the capacitance did not. At slow and −40 °C, the same 30 µs cut with xtrtol = 2 ran through in 114,350 Newton iterations, and with xtrtol = 1 in 137,031, where xtrtol = 3 stops at 26.5 µs after 186,142. The smaller steps need about five iterations a point instead of eleven, so the tighter setting is even cheaper at that corner, while at tt it costs 10 % more (74,894 against 67,761 iterations for 20 µs). It is no cure, though. At fast and −40 °C the same deck with xtrtol = 2 stopped at 5.5 µs, where xtrtol = 3 runs to 193.5 µs, so a tighter tolerance moves the stops rather than removing them, and the decks stay at xtrtol = 3.
 
+With the redesigned element, OTA and preamplifier and the later conversion start (commit 0e64abd), the sensor run at slow and −40 °C stopped at 14.1 µs, while the integrators were still held in reset (`signoff sim benches/whole_circuit.toml sensor --corner slow --at temp=-40`, 2026-12-20). A shunt of 10 GΩ from every node to ground (`rshunt`) stopped at the same instant in a 20 µs cut of that deck, and 1 TΩ stopped at 4.1 µs, so a DC path on the floating nodes does not remove the stops either.
+
 **The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now. The element itself, after the same ramp, comes within 0.005 of its final μ only after 25 to 45 µs (start-up bench and the element's review), so the whole-circuit benches now hold the logic in reset until 66 µs and start the conversion at 70.2 µs, and print how far each input and common mode still is from its settled value in the first counted cycle. Each run simulates 272 µs instead of 214 µs.
 
 ## Sensing element
