@@ -130,7 +130,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F5
      - The conversion starts before the reference and the element have settled.
      - Serious
-     - The whole-circuit benches hold the logic in reset until 66 µs and start the conversion at 70.2 µs, after the element (25 to 45 µs) and vcmi (about 60 µs) have settled, and the sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle (``settle_vptat_mv`` to ``settle_vcmp_mv``). Each run grows by 58 µs of simulated time.
+     - The whole-circuit benches hold the logic in reset until 66 µs and start the conversion at 70.2 µs, after the element (25 to 45 µs) and vcmi (about 60 µs) have settled, and the sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle (``settle_vptat_mv`` to ``settle_vcmp_mv``). Each run grows by 58 µs of simulated time. At slow and 27 °C the common modes were still about 207 mV away at the start, because the idle reset loads the reference, so F5 stays open (design notes).
      - The settling rows come with the sensor bench in CI (``sensor_rows`` in the pending list).
    * - F6
      - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.

@@ -87,7 +87,7 @@ The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fit
 
 ### Whole-circuit runs outside CI
 
-One 200-cycle sensor run costs about an hour and a quarter of CPU, so CI does not run the sensor and supply benches yet, and their rows stand in `signoff/pending`. The runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, one ngspice thread each, several runs sharing the machine. They ran on the sensing element as it stood before its redesign of the same day (diode-connected pair, 0.25 µA core, M6 at 10u/1u), and the whole circuit has not been run with the present element.
+One 200-cycle sensor run costs about two hours of CPU, so CI does not run the sensor and supply benches yet, and their rows stand in `signoff/pending`. The runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, one ngspice thread each, several runs sharing the machine. They ran on the sensing element as it stood before its redesign of the same day (diode-connected pair, 0.25 µA core, M6 at 10u/1u).
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
@@ -95,9 +95,20 @@ One 200-cycle sensor run costs about an hour and a quarter of CPU, so CI does no
 | slow, ss, 1.08 V | stopped at 26.5 µs, "timestep too small" | stopped at 116.6 µs, "timestep too small" | mu_error 0.0030, 23.9 µW |
 | fast, ff, 1.32 V | stopped at 193.5 µs, "timestep too small" | mu_error 0.0033, 28.5 µW | mu_error 0.0044, 37.7 µW |
 
-mu_error is \|μ − Vptat/Vref\| of the converter's own inputs (limit 0.015 for function_typical and mu_tracking), and the power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C). Every run that went through gave data equal to the bench's own sinc2 of the strobed bits and no control edge inside a phase. The three stops fall at the same instants, to 0.1 µs, as in the runs made for the review of the first landed circuit, so they are deterministic. Each is one Newton step that diverged, which ngspice cannot back out of with the kit's OSDI models, as the design notes explain. In every run the first integrator's input common mode started between 0.16 and 0.35 V. At tt and 27 °C it reached 0.60 V only after 80 µs, because the reference was still settling when the conversion began (see the design notes).
+mu_error is \|μ − Vptat/Vref\| of the converter's own inputs (limit 0.015 for function_typical and mu_tracking), and the power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C). Every run that went through gave data equal to the bench's own sinc2 of the strobed bits and no control edge inside a phase. The three stops fall at the same instants, to 0.1 µs, as in the runs made for the review of the first landed circuit, so they are deterministic. Each is one Newton step that diverged, which ngspice cannot back out of with the kit's OSDI models, as the design notes explain. In every run the first integrator's input common mode started between 0.16 and 0.35 V. At tt and 27 °C it reached 0.60 V only after 80 µs, because the reference was still settling when the conversion began (see the design notes). At tt and 27 °C the residue-corrected μ was 0.45196 against a weighted input ratio of 0.45482.
 
-At tt and 27 °C the residue-corrected μ was 0.45196 against a weighted input ratio of 0.45482. The supply bench has not been run through, and the model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
+With the redesigned element, the runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, in clones of the commits named, several sharing the machine. The later ones start the conversion at 70.2 µs and simulate 272 µs.
+
+| corner | commit | result | CPU |
+|---|---|---|---|
+| tt, 27 °C, conversion from 12.2 µs | e4fcc61 (before the OTA's gain and the preamplifier were resized) | mu_error 0.0019, 26.9 µW, data equal to the bench's own sinc2, no control edge inside a phase | about 95 min of wall time, not logged as CPU |
+| slow, −40 °C | 0e64abd | stopped at 14.1 µs, "timestep too small", with the integrators still in reset | about 5 min |
+| fast, −40 °C | 0e64abd | stopped at 206.5 µs, "timestep too small" | about 88 min |
+| slow, 27 °C | e44c859 | mu_error 0.0017, 21.9 µW at 1.08 V, data equal to the bench's own sinc2, no control edge inside a phase; vptat and vref within 0.62 mV of their settled values in the first counted cycle, but vcmi, vcmo and vcmp about 207 mV away | about 107 min |
+| tt, 27 °C | fa593fa | mu_error 0.0024, 27.4 µW, data equal to the bench's own sinc2, no control edge inside a phase; settling in the first counted cycle, by hand with the figure code of 30fcedb: vptat 0.80 mV, vref 0.87 mV, common modes about 215 mV | about 113 min |
+
+The supply bench has not been run through, and the model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
+
 
 ## Tools and commands
 
@@ -105,8 +116,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`), in about an hour and a quarter of CPU |
-| `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`), in about two and a half hours of CPU; it has not been run through yet |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`), in about two hours of CPU |
+| `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`), in about four hours of CPU; it has not been run through yet |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
 | `python3 tools/gen_element.py` | rewrites `cells/element.spice` from the sizes in the script |
@@ -127,8 +138,10 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | `.ci/run` in a clean clone of 21d55cb, 2026-12-20, with scratch simulations sharing the machine | 26 min | 7 min 12 s |
 | `.ci/run` in a clean clone of a85e038, 2026-12-20 | 28 min | 4 min 50 s |
 | one 200-cycle sensor run (tt at −40, 27 and 125 °C, slow at 125 °C, fast at 27 and 125 °C), `signoff sim` of 2026-12-20, six to eight runs sharing the machine | 76 to 85 min each | about 95 to 105 min |
+| one sensor run with the redesigned element and the conversion from 70.2 µs (tt and slow at 27 °C through, fast at −40 °C to its stop at 206.5 µs), `signoff sim` of 2026-12-20, three to five runs sharing the machine | 88 to 113 min each | about 95 to 116 min |
+| `.ci/run` in a clean clone of 858deae, 2026-12-20, with three whole-circuit runs sharing the machine | 31 min | 6 min 21 s |
 
-A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget about four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
+A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget more than four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
 
 ## Open items
 

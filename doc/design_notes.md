@@ -27,7 +27,7 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 - On that variant with chgtol = 3e-14 (see below), an nMOS-only tap tree, 30 transistors fewer, cut the run by 3 %.
 - On the same deck, taking sel from bs through a resistor without the logic, or holding the comparator's strobe low, changed the cost by 2 % or less, so neither XSPICE nor the comparator's decisions cost much time.
 
-With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator. Four attempts at the budget are recorded so far: the deck's tolerances (xtrtol, trap, reltol, chgtol and a maximum step), the variant clock generator above, the nMOS-only tap tree, and the two-ramp clock generator in the section on the clock generator. The best full runs, 60 to 64 CPU-minutes at tt with the two-ramp cell, failed the function, so the landed design's 76 to 85 CPU-minutes stand.
+With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator. Four attempts at the budget are recorded so far: the deck's tolerances (xtrtol, trap, reltol, chgtol and a maximum step), the variant clock generator above, the nMOS-only tap tree, and the two-ramp clock generator in the section on the clock generator. The best full runs, 60 to 64 CPU-minutes at tt with the two-ramp cell, failed the function, so the landed design's 76 to 85 CPU-minutes stand. The redesigned element adds 27 transistors, and the later conversion start adds 58 µs to every run, so a run at fast and −40 °C now took about 88 CPU-minutes to reach 206.5 µs of its 272 µs (commit 0e64abd).
 
 **Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. The decks keep ngspice's default chgtol and xtrtol = 3.
 
@@ -37,7 +37,7 @@ A tighter tolerance did what the capacitance did not. At slow and −40 °C, the
 
 With the redesigned element, OTA and preamplifier and the later conversion start (commit 0e64abd), the sensor run at slow and −40 °C stopped at 14.1 µs, while the integrators were still held in reset (`signoff sim benches/whole_circuit.toml sensor --corner slow --at temp=-40`, 2026-12-20). A shunt of 10 GΩ from every node to ground (`rshunt`) stopped at the same instant in a 20 µs cut of that deck, and 1 TΩ stopped at 4.1 µs, so a DC path on the floating nodes does not remove the stops either.
 
-**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now. The element itself, after the same ramp, comes within 0.005 of its final μ only after 25 to 45 µs (start-up bench and the element's review), so the whole-circuit benches now hold the logic in reset until 66 µs and start the conversion at 70.2 µs, and print how far each input and common mode still is from its settled value in the first counted cycle. Each run simulates 272 µs instead of 214 µs.
+**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now. The element itself, after the same ramp, comes within 0.005 of its final μ only after 25 to 45 µs (start-up bench and the element's review), so the whole-circuit benches now hold the logic in reset until 66 µs and start the conversion at 70.2 µs, and print how far each input and common mode still is from its settled value in the first counted cycle. Each run simulates 272 µs instead of 214 µs. The first such run, at slow and 27 °C (commit e44c859), found Vptat and Vref within 0.62 mV of their settled values in the first counted cycle, but vcmi, vcmo and vcmp about 207 mV away, so the common modes do not settle while the logic holds the integrators in reset, however long that lasts. While idle, the reset ties the integrating capacitors' plates to vcmi and vcmo in every φ1, which draws on the reference's 0.5 µA. The later start alone therefore does not close F5, which is still open: the reference needs more drive, or the idle integrators must stop loading it.
 
 ## Sensing element
 
