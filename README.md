@@ -51,7 +51,7 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-Every figure below comes from the schematic: the sensing element is not drawn yet. The figures are from `signoff sim signoff/cistherm.toml BENCH` of 2026-12-20 on the element as it now stands, and the clean-clone CI run of the same commit repeated them (CPU table below). They cover the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
+Every figure below comes from the schematic: the sensing element is not drawn yet. The figures are from `signoff sim signoff/cistherm.toml BENCH` of 2026-12-20 on the element as it now stands, and the clean-clone CI runs of a85e038 and 52c827e repeated them (CPU table below). They cover the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -140,6 +140,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | one 200-cycle sensor run (tt at −40, 27 and 125 °C, slow at 125 °C, fast at 27 and 125 °C), `signoff sim` of 2026-12-20, six to eight runs sharing the machine | 76 to 85 min each | about 95 to 105 min |
 | one sensor run with the redesigned element and the conversion from 70.2 µs (tt and slow at 27 °C through, fast at −40 °C to its stop at 206.5 µs), `signoff sim` of 2026-12-20, three to five runs sharing the machine | 88 to 113 min each | about 95 to 116 min |
 | `.ci/run` in a clean clone of 858deae, 2026-12-20, with three whole-circuit runs sharing the machine | 31 min | 6 min 21 s |
+| `.ci/run` in a clean clone of 52c827e, 2026-12-20 | 31 min | 5 min 17 s |
 
 A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget more than four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
 
