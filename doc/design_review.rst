@@ -230,7 +230,7 @@ The element was redesigned for F1, F2, F9 and F10: the sensing pair's drains ret
    * - E4
      - The amplifier's systematic offset moves with corner and temperature (0.43 to 2.30 mV, 0.85 to 2.50 % of ΔVGS), because its 1.5u load sets the balance 38 to 62 mV away from the mirror gates. The gates' tunnelling current, 0.87 to 11.6 nA, must also be supplied by the amplifier.
      - Minor
-     - A load at the core density put the element into a false state at fast and failed start-up at slow (design notes), so the load stays.
+     - A load at the core density failed the trim bench at fast and the start-up bench at slow, for reasons not traced (design notes), so the load stays.
      - ``element_residual``, ``element_supply`` and ``startup``.
    * - E5
      - The top device of the amplifier's input stack keeps 15 mV of saturation margin at ss and 125 °C, and the tail keeps 26 to 51 mV at ff and 125 °C.

@@ -57,7 +57,7 @@ With the redesigned element, OTA and preamplifier and the later conversion start
 
 **The sensing pair left saturation at the fast corner (F1).** The pair's drains now return to vss_sense and two output units feed the lift resistor, so the pair keeps 6.8 kT/q or more at every corner, temperature and seed (row element_saturation, least at fast and 125 °C, where the lift resistor sets the margin). With the drains grounded, ΔVGS grows faster than T, because the pair's slope factor n rises from 1.228 at −40 °C to 1.282 at 125 °C at tt. A wider pair (W/L = 640) bent more, and a narrower one ran the error amplifier's input pair short of headroom at slow and 125 °C.
 
-**The element's 1/f noise took most of the resolution row (F10).** Changing one group at a time in .noise scratch runs at tt showed the core mirror's reference branch M3 as about 60 % of the noise power, the output units 15 %, the pair 9 % and the amplifier 5 %. In strong inversion a branch's relative current noise falls with L² and with its current, not with W, so I1 was doubled to 0.5 µA (R1 halved) and every mirror unit became two 8 µm devices in series, with the output branches at 6 units of the larger unit. The noise bench now gives 0.019 to 0.036 °C rms against 0.05 (`signoff sim signoff/cistherm.toml noise`, 2026-12-20). The element draws about 1.7 µA more at 1.32 V.
+**The element's 1/f noise took most of the resolution row (F10).** Changing one group at a time in .noise scratch runs at tt showed the core mirror's reference branch M3 as about 60 % of the noise power, the output units 15 %, the pair 9 % and the amplifier 5 %. In strong inversion a branch's relative current noise falls with L² and with its current, not with W, so I1 was doubled to 0.5 µA (R1 halved) and every mirror unit became two 8 µm devices in series, with the output branches at 6 units of the larger unit. The noise bench now gives 0.019 to 0.036 °C rms against 0.05 (`signoff sim signoff/cistherm.toml noise`, 2026-12-20). The whole circuit then draws 27.4 µW at tt and 27 °C (sensor run of commit fa593fa) against 22.6 µW with the first element.
 
 **The reading's curvature differed by corner, and the trim range limits the fix (F2).** After a 25/125 °C fit with one fixed second-order constant, the element's own reading still bows by 0.5 to 0.6 °C at tt, because the shape of Vptat is not purely quadratic. A wide M6 in weak inversion bends Vref so that it offsets most of that bow, but the same Vref is mostly VSG6, whose threshold spread moves μ at the middle code by up to −8.5 % at slow and +10.4 % at fast, more than the ladder can trim with its step held under 0.008. A larger R2 cuts that spread and brings the bow back. Three settings were run through the trim bench at every corner and seed (`signoff sim signoff/cistherm.toml trim`, 2026-12-20, schematic):
 
@@ -73,7 +73,7 @@ The element uses the last, with κ = −0.4713 fitted by `tools/fit_curvature.py
 
 **A false operating point at −40 °C.** At fast, −40 °C and mismatch seed 4, a DC sweep of temperature that started at −40 °C found Vref at 0.444 V instead of 0.470 V, and at tt seed 9 the trim bench's op at −40 °C gave μ = 0.317 instead of 0.351. The element's review traced both to ngspice falling back to a transient op when gmin and source stepping fail, not to a state of the cell: with the mirror gates forced and swept at every corner, temperature and seed, each case had exactly one stable crossing. The trim bench now sweeps down from 125 °C and reads its cold and hot figures from that sweep.
 
-**A load at the core density left the element in a false state.** Two core units as the amplifier's load put both pair drains at the mirror gates' voltage, which cut the systematic offset in the review's trial, but in the trim bench two of ten seeds at fast gave μ of 0.85 at the middle code and start-up at slow did not reach the DC working point. The load stays at 1.5u/8u.
+**A load at the core density failed the trim and start-up benches.** Two core units as the amplifier's load put both pair drains at the mirror gates' voltage, which cut the systematic offset in the review's trial. In the trim bench, however, two of ten seeds at fast gave μ of 0.85 at the middle code, and the start-up bench at slow reported a final Vptat away from its DC working point (scratch tree, 2026-12-20). Whether these are states of the cell or operating points that ngspice failed to find was not traced. The load stays at 1.5u/8u.
 
 **The start-up branch's current cannot be read at the ports.** A bench source between the element's ports amp and pg carries what the amplifier supplies to the mirror gates at rest, which was meant to stand in for the start-up pull-down's current. It read 2.8 nA at tt and 11.5 nA at fast, against 0.001 and 0.11 nA through the pull-down itself, because the gates of the mirror's 1,750 µm² of devices leak more than the pull-down. startup_off therefore still reads the pull-down's drain current, which works on the schematic only.
 
