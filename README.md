@@ -141,6 +141,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | one sensor run with the redesigned element and the conversion from 70.2 µs (tt and slow at 27 °C through, fast at −40 °C to its stop at 206.5 µs), `signoff sim` of 2026-12-20, three to five runs sharing the machine | 88 to 113 min each | about 95 to 116 min |
 | `.ci/run` in a clean clone of 858deae, 2026-12-20, with three whole-circuit runs sharing the machine | 31 min | 6 min 21 s |
 | `.ci/run` in a clean clone of 52c827e, 2026-12-20 | 31 min | 5 min 17 s |
+| `.ci/run` in a clean clone of 3844ed7, 2026-12-20 | 29 min | 4 min 44 s |
 
 A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget more than four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
 
