@@ -29,7 +29,24 @@ Cref vref 0 250f
 
 .nodeset v(pg)={vdd-0.55} v(xdut.lift)=0.15 v(xdut.nb)=0.27 v(xdut.sa)=0.43 v(xdut.sb)=0.43 v(xdut.na)={vdd-0.5} v(xdut.tail)=0.23
 
-.save v(vptat) @n.xdut.xmst.nsg13_lv_nmos[ids] @n.xdut.xm1.nsg13_lv_pmos[ids]
+* copy the start-up pull-down and R1 across the element's own nets
+* The extracted netlist renumbers the element's devices, so their currents are read from
+* these copies. Keep them equal to XMst and the R1 pieces in cells/element.spice.
+Epd_d pd_top 0 vol='v(pg)'
+Epd_g pd_gate 0 vol='v(xdut.su)'
+Epd_s pd_source 0 vol='v(xdut.lift)'
+Vpd pd_top pd_drain 0
+Xpd pd_drain pd_gate pd_source 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Er1_a r1_top 0 vol='v(xdut.sa)'
+Er1_b r1_bottom 0 vol='v(xdut.s1)'
+Vr1 r1_top r1_0 0
+Xr1a r1_0 r1_1 0 rppd w=1u l=104.65u b=0
+Xr1b r1_1 r1_2 0 rppd w=1u l=104.65u b=0
+Xr1c r1_2 r1_3 0 rppd w=1u l=100.1u b=0
+Xr1d r1_3 r1_4 0 rppd w=1u l=100.1u b=0
+Xr1e r1_4 r1_bottom 0 rppd w=1u l=100.1u b=0
+
+.save v(vptat) v(xdut.su) v(xdut.lift) i(vpd) i(vr1)
 
 .control
 set num_threads=1
@@ -43,10 +60,13 @@ set dc = "$&vptat_dc"
 * power up from all nodes at 0 V on the 1 ms ramp
 tran 100n 1.3m 0 1u uic
 meas tran vptat_final avg v(vptat) from=1.25m to=1.3m
-let ist = @n.xdut.xmst.nsg13_lv_nmos[ids]
-let ione = @n.xdut.xm1.nsg13_lv_pmos[ids]
-let startup_off_na = 1e9 * abs(ist[length(ist) - 1])
-let i1_end = abs(ione[length(ione) - 1])
+let ist = i(vpd)
+let ione = i(vr1)
+let reverse = v(xdut.lift) - v(xdut.su)
+let last = length(ist) - 1
+let startup_off_na = 1e9 * abs(ist[last])
+let i1_end = abs(ione[last])
+let startup_reverse_mv = 1e3 * reverse[last]
 let outside = abs(v(vptat) - vptat_final) gt 0.01 * vptat_final
 let settle = 1e6 * (vecmax(time * outside) - 1m)
 * settled before the ramp ended counts as zero
@@ -55,6 +75,7 @@ if settle < 0
 end
 echo "vptat_final = $&vptat_final"
 echo "startup_off_na = $&startup_off_na"
+echo "startup_reverse_mv = $&startup_reverse_mv"
 let fails = (abs(vptat_final - $dc) gt 0.01 * $dc) + (startup_off_na * 1e-9 gt 0.01 * i1_end)
 if fails > 0
   let settle = 1e6

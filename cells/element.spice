@@ -1,86 +1,82 @@
 * sensing element
-* Written by tools/gen_element.py; change the sizes there.
 .subckt element vdd vss vss_sense trim0 trim1 trim2 trim3 vptat vref ib1 ib2 ib3 ib4 amp pg
+
+* Nets that the benches name, which the layout must label:
+*   lift  gates of M1 and M2, top of R0
+*   sa    top of R1, amplifier input
+*   s1    source of M1, bottom of R1
+*   sb    source of M2, amplifier input
+*   na    diode side of the amplifier load
+*   tail  amplifier tail
+*   nb    bias diode
+*   su    gate of the start-up pull-down
+
+* Each group of parallel units is one instance with its units' widths, fingers, junction
+* areas and perimeters summed, so its mismatch scales with the whole group's area. Units
+* that are compared with each other stay separate. The middle nodes of a group's series
+* pairs are one net, so that the drawn fingers merge in LVS as they do here.
+* Unit finger: as = ad = 0.34u x W, ps = pd = 2 W + 0.68u.
+* Each resistor piece is drawn 1u wide and a whole number of 4.55u units long, and l is
+* that drawn body. Every piece carries its own pair of heads (70 ohm). Pieces hold at
+* most 27 units (123u), so each resistor folds into a block of near-equal bars.
 
 * sensing pair, W/L = 320 at I1 = 0.5 uA keeps both in weak inversion
 * The drains return to vss_sense, so VSD stays above 6 kT/q at the fast corner and 125 C.
 XM1 vss_sense lift s1 s1 sg13_lv_pmos w=320u l=1u ng=32 as=57.8p ad=57.8p ps=351.6u pd=351.6u
 XM2 vss_sense lift sb sb sg13_lv_pmos w=320u l=1u ng=32 as=57.8p ad=57.8p ps=351.6u pd=351.6u
 
-* R1, 106 units in pieces, sets I1 = dVGS/R1
-XRr1_0 sa r1_1 vss rppd w=1u l=129.9u b=0
-XRr1_1 r1_1 r1_2 vss rppd w=1u l=129.9u b=0
-XRr1_2 r1_2 r1_3 vss rppd w=1u l=125.1u b=0
-XRr1_3 r1_3 s1 vss rppd w=1u l=125.1u b=0
+* R1, 112 units in 5 pieces (23 23 22 22 22), sets I1 = dVGS/R1 = 0.5 uA
+XR1a sa r1a vss rppd w=1u l=104.65u b=0
+XR1b r1a r1b vss rppd w=1u l=104.65u b=0
+XR1c r1b r1c vss rppd w=1u l=100.1u b=0
+XR1d r1c r1d vss rppd w=1u l=100.1u b=0
+XR1e r1d s1 vss rppd w=1u l=100.1u b=0
 
-* lift resistor, 110 units on 2 output units, raises both amplifier inputs by about 0.15 V
-XRr0_0 lift r0_1 vss rppd w=1u l=105.8u b=0
-XRr0_1 r0_1 r0_2 vss rppd w=1u l=105.8u b=0
-XRr0_2 r0_2 r0_3 vss rppd w=1u l=105.8u b=0
-XRr0_3 r0_3 r0_4 vss rppd w=1u l=105.8u b=0
-XRr0_4 r0_4 vss_sense vss rppd w=1u l=105.8u b=0
-XMlf_0a lf_0_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMlf_0b lift pg lf_0_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMlf_1a lf_1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMlf_1b lift pg lf_1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* lift resistor R0, 116 units in 5 pieces (24 23 23 23 23), raises both amplifier inputs by about 0.15 V
+XR0a lift r0a vss rppd w=1u l=109.2u b=0
+XR0b r0a r0b vss rppd w=1u l=104.65u b=0
+XR0c r0b r0c vss rppd w=1u l=104.65u b=0
+XR0d r0c r0d vss rppd w=1u l=104.65u b=0
+XR0e r0d vss_sense vss rppd w=1u l=104.65u b=0
 
-* core mirror 2:16, unit carries I1/2, 16 um long so its 1/f noise stays small
-XM3_0a 3_0_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM3_0b sa pg 3_0_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM3_1a 3_1_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM3_1b sa pg 3_1_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_0a 4_0_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_0b sb pg 4_0_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_1a 4_1_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_1b sb pg 4_1_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_2a 4_2_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_2b sb pg 4_2_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_3a 4_3_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_3b sb pg 4_3_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_4a 4_4_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_4b sb pg 4_4_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_5a 4_5_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_5b sb pg 4_5_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_6a 4_6_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_6b sb pg 4_6_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_7a 4_7_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_7b sb pg 4_7_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_8a 4_8_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_8b sb pg 4_8_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_9a 4_9_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_9b sb pg 4_9_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_10a 4_10_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_10b sb pg 4_10_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_11a 4_11_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_11b sb pg 4_11_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_12a 4_12_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_12b sb pg 4_12_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_13a 4_13_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_13b sb pg 4_13_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_14a 4_14_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_14b sb pg 4_14_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_15a 4_15_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4_15b sb pg 4_15_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* lift source, 2 output units (2 x 4u/8u, series pair)
+XMlfa midlf pg vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XMlfb lift pg midlf vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
-* error amplifier input pair, 30 um long so the drain voltages barely move its offset
+* core mirror 2:16, unit 2u/8u carries I1/2 and is a series pair, 16u long for low 1/f noise
+* M3, 2 units
+XM3a mid3 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XM3b sa pg mid3 vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* M4, 16 units
+XM4a mid4 pg vdd vdd sg13_lv_pmos w=32u l=8u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XM4b sb pg mid4 vdd sg13_lv_pmos w=32u l=8u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+
+* error amplifier input pair, three in series (30u long) so the drain voltages barely move its offset
 XMaa a_1 sa tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMab a_2 sa a_1 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMac na sa a_2 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMba b_1 sb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMbb b_2 sb b_1 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMbc amp sb b_2 vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+
 * amplifier load, 1.5 times the core density so it can always lift the output
 XMc na na vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMd amp na vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* tail, 2 units of the bias diode
-XMt_0 tail nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt_1 tail nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* amplifier tail, 2 units (1u/4u) of the bias diode
+XMt tail nb vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+
 * amplifier bias, one core unit into an nMOS diode
-XMbpa bp_1 pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbpb nb pg bp_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbpa midbp pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbpb nb pg midbp vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbn nb nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * dominant pole on the mirror gates, 2.4 pF
-XCc vdd pg cap_cmim w=40u l=40u
+* Four 20u x 20u plates, because Magic's generator stops at 30u a side.
+XCca vdd pg cap_cmim w=20u l=20u
+XCcb vdd pg cap_cmim w=20u l=20u
+XCcc vdd pg cap_cmim w=20u l=20u
+XCcd vdd pg cap_cmim w=20u l=20u
 
 * start-up: always-on pull-up of about 0.1 uA against a detector of four bias units
 * The pull-down returns to the lift node, so it is reverse biased once the core runs.
@@ -90,62 +86,41 @@ XMpu_2 su_3 vss su_2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=
 XMpu_3 su_4 vss su_3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpu_4 su_5 vss su_4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpu_5 su vss su_5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMdet_0 su nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdet_1 su nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdet_2 su nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdet_3 su nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdet su nb vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 XMst pg su lift vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Vptat source, 6 units of I1
-XM5_0a 5_0_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_0b ladder pg 5_0_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_1a 5_1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_1b ladder pg 5_1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_2a 5_2_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_2b ladder pg 5_2_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_3a 5_3_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_3b ladder pg 5_3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_4a 5_4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_4b ladder pg 5_4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_5a 5_5_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5_5b ladder pg 5_5_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Vref source, 6 units of I1
-XM7_0a 7_0_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_0b vref pg 7_0_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_1a 7_1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_1b vref pg 7_1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_2a 7_2_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_2b vref pg 7_2_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_3a 7_3_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_3b vref pg 7_3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_4a 7_4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_4b vref pg 7_4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_5a 7_5_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7_5b vref pg 7_5_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bias output ib1, one unit of I1
-XMib1a ib1_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib1b ib1 pg ib1_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bias output ib2, one unit of I1
-XMib2a ib2_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib2b ib2 pg ib2_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bias output ib3, one unit of I1
-XMib3a ib3_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib3b ib3 pg ib3_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bias output ib4, one unit of I1
-XMib4a ib4_1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib4b ib4 pg ib4_1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Vptat source M5, 6 output units (4u/8u series pair) of I1
+XM5a mid5 pg vdd vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
+XM5b ladder pg mid5 vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
 
-* Vref: R2, 79 units, over diode M6
+* Vref source M7, 6 output units of I1
+XM7a mid7 pg vdd vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
+XM7b vref pg mid7 vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
+
+* bias outputs, one output unit of I1 each
+XMib1a midib1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib1b ib1 pg midib1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib2a midib2 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib2b ib2 pg midib2 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib3a midib3 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib3b ib3 pg midib3 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib4a midib4 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMib4b ib4 pg midib4 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Vref: R2, 83 units in 4 pieces (21 21 21 20), over diode M6
+* R2 centres mu at the middle code between the slow and fast corners.
+XR2a vref r2a vss rppd w=1u l=95.55u b=0
+XR2b r2a r2b vss rppd w=1u l=95.55u b=0
+XR2c r2b r2c vss rppd w=1u l=95.55u b=0
+XR2d r2c s6 vss rppd w=1u l=91u b=0
 * M6 at W/L = 640 runs in weak inversion, whose bow offsets that of Vptat
-XRr2_0 vref r2_1 vss rppd w=1u l=129.9u b=0
-XRr2_1 r2_1 r2_2 vss rppd w=1u l=125.1u b=0
-XRr2_2 r2_2 s6 vss rppd w=1u l=125.1u b=0
 XM6 vss_sense vss_sense s6 s6 sg13_lv_pmos w=640u l=1u ng=64 as=112.2p ad=112.2p ps=682.4u pd=682.4u
 
-* R3 ladder: 59 fixed units, 15 tap steps of one unit, 1 above
-XRr3f_0 tap0 r3f_1 vss rppd w=1u l=96.18u b=0
-XRr3f_1 r3f_1 r3f_2 vss rppd w=1u l=96.18u b=0
-XRr3f_2 r3f_2 vss_sense vss rppd w=1u l=91.36u b=0
+* R3 ladder: 62 fixed units in 3 pieces (21 21 20) below tap 0, mu = 0.45 at code 8 at tt
+XR3a tap0 r3a vss rppd w=1u l=95.55u b=0
+XR3b r3a r3b vss rppd w=1u l=95.55u b=0
+XR3c r3b vss_sense vss rppd w=1u l=91u b=0
+* 15 tap steps of one unit and one unit above tap 15
 XR3_0 tap1 tap0 vss rppd w=1u l=4.55u b=0
 XR3_1 tap2 tap1 vss rppd w=1u l=4.55u b=0
 XR3_2 tap3 tap2 vss rppd w=1u l=4.55u b=0
@@ -172,67 +147,41 @@ XMip2 trim2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMin2 trim2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMip3 trim3b trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMin3 trim3b trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* tap tree, nMOS carries the 0.2 to 0.5 V levels, W for a few kohm per level
+
+* tap tree, nMOS only
+* The taps sit at 0.15 to 0.4 V, where an nMOS with its gate at the supply conducts at
+* every corner, so the tree needs no pMOS. Its four switches add 16 kohm at most (ss,
+* 1.08 V, 125 C) to the ladder's 100 kohm.
 XMs0_0l tap0 trim0b m0_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_0lp tap0 trim0 m0_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_0h tap1 trim0 m0_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_0hp tap1 trim0b m0_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_1l tap2 trim0b m0_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_1lp tap2 trim0 m0_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_1h tap3 trim0 m0_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_1hp tap3 trim0b m0_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_2l tap4 trim0b m0_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_2lp tap4 trim0 m0_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_2h tap5 trim0 m0_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_2hp tap5 trim0b m0_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_3l tap6 trim0b m0_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_3lp tap6 trim0 m0_3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_3h tap7 trim0 m0_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_3hp tap7 trim0b m0_3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_4l tap8 trim0b m0_4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_4lp tap8 trim0 m0_4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_4h tap9 trim0 m0_4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_4hp tap9 trim0b m0_4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_5l tap10 trim0b m0_5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_5lp tap10 trim0 m0_5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_5h tap11 trim0 m0_5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_5hp tap11 trim0b m0_5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_6l tap12 trim0b m0_6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_6lp tap12 trim0 m0_6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_6h tap13 trim0 m0_6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_6hp tap13 trim0b m0_6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_7l tap14 trim0b m0_7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_7lp tap14 trim0 m0_7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0_7h tap15 trim0 m0_7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs0_7hp tap15 trim0b m0_7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_0l m0_0 trim1b m1_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_0lp m0_0 trim1 m1_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_0h m0_1 trim1 m1_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_0hp m0_1 trim1b m1_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_1l m0_2 trim1b m1_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_1lp m0_2 trim1 m1_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_1h m0_3 trim1 m1_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_1hp m0_3 trim1b m1_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_2l m0_4 trim1b m1_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_2lp m0_4 trim1 m1_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_2h m0_5 trim1 m1_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_2hp m0_5 trim1b m1_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_3l m0_6 trim1b m1_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_3lp m0_6 trim1 m1_3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_3h m0_7 trim1 m1_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1_3hp m0_7 trim1b m1_3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2_0l m1_0 trim2b m2_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2_0lp m1_0 trim2 m2_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2_0h m1_1 trim2 m2_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2_0hp m1_1 trim2b m2_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2_1l m1_2 trim2b m2_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2_1lp m1_2 trim2 m2_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2_1h m1_3 trim2 m2_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2_1hp m1_3 trim2b m2_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3_0l m2_0 trim3b vptat vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs3_0lp m2_0 trim3 vptat vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3_0h m2_1 trim3 vptat vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs3_0hp m2_1 trim3b vptat vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
 Cw_pg pg vss 20f
