@@ -4,7 +4,7 @@ first OTA offset bench
 Vdd vdd 0 {vdd}
 Iref vdd ibref dc 0.5u
 Ibias1 vdd ib1 dc 0.5u
-Xref vdd 0 ibref vcmi vcmo vcmp reference
+Xref vdd 0 ibref vcmi vcmo vcmp vcmo reference
 
 * clocks held in the integration phase
 Vphi1 phi1_src 0 dc 0

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Iref vdd ibref dc 0.5u
 Ibias1 vdd ib1 dc 0.5u
 Ibias2 vdd ib2 dc 0.5u
-Xref vdd 0 ibref vcmi vcmo vcmp reference
+Xref vdd 0 ibref vcmi vcmo vcmp ref_fb reference
 
 * ==== section: clocks held in the integration phase ====
 Vphi1 phi1_src 0 dc 0
@@ -112,6 +112,13 @@ Rel_ib4 el_ib4 el_ibs 10k
 * current injection on the amplifier side of the loop break
 Iel_inj 0 el_amp dc 0 ac 0
 
+* ==== section: reference buffer loop ====
+* loop break between vcmo and the vcmo amplifier's feedback input
+Vref_probe vcmo ref_fb dc 0 ac 0
+
+* current injection on the follower side of the loop break
+Iref_inj 0 vcmo dc 0 ac 0
+
 .nodeset v(el_pg)={vdd-0.55} v(xel.lift)=0.15 v(xel.nb)=0.27 v(xel.sa)=0.43 v(xel.sb)=0.43 v(xel.na)={vdd-0.5} v(xel.tail)=0.23
 
 .options method=gear reltol=1e-4
@@ -121,6 +128,7 @@ Iel_inj 0 el_amp dc 0 ac 0
 .save v(ctrl1) v(cmfb1) v(xota1.vcmb) v(ctrl2) v(cmfb2) v(xota2.vcmb)
 .save i(vinj1p) i(vinj1n) i(vinj2p) i(vinj2n) i(vcm1_probe) i(vcm2_probe)
 .save v(el_amp) i(vel_probe)
+.save i(vref_probe)
 
 .control
 set num_threads=1
@@ -274,5 +282,34 @@ let pm_element_deg = 180 + ph_el
 let ugf_element_khz = ugf_el/1e3
 echo "ugf_element_khz = $&ugf_element_khz"
 echo "pm_element_deg = $&pm_element_deg"
+
+* ---- section: reference buffer loop ----
+echo "reference loop, voltage injection"
+alter iel_inj acmag=0
+alter vref_probe acmag=1
+ac dec 20 1 100meg
+let rx1 = v(vcmo)
+let ri1 = i(vref_probe)
+set plot_ref = $curplot
+
+echo "reference loop, current injection"
+alter vref_probe acmag=0
+alter iref_inj acmag=1
+ac dec 20 1 100meg
+let rx2 = v(vcmo)
+let ri2 = i(vref_probe)
+let rx1 = {$plot_ref}.rx1
+let ri1 = {$plot_ref}.ri1
+let rloop = -1/(1 - 1/(2*(ri1*rx2 - rx1*ri2) + rx1 + ri2))
+let rloop_db = db(rloop)
+let rloop_deg = 180/pi*cph(rloop)
+let ugf_ref = 0
+let ph_ref = -180
+meas ac ugf_ref when rloop_db=0
+meas ac ph_ref find rloop_deg at=ugf_ref
+let pm_reference_deg = 180 + ph_ref
+let ugf_reference_khz = ugf_ref/1e3
+echo "ugf_reference_khz = $&ugf_reference_khz"
+echo "pm_reference_deg = $&pm_reference_deg"
 .endc
 .end

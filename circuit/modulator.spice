@@ -1,7 +1,7 @@
 * Second-order incremental modulator
 .subckt modulator vdd vss vptat vref vsense ib1 ib2 ib3 ib4 clk sel_d rst_d bs
 
-Xref vdd vss ib4 vcmi vcmo vcmp reference
+Xref vdd vss ib4 vcmi vcmo vcmp vcmo reference
 Xclk vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe clockgen
 
 * controls pass only in the non-overlap gaps

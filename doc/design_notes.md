@@ -20,7 +20,7 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 
 **ngspice kept its step below the print step.** Without a maximum step, ngspice limits the step to the print step, so `tran 5n` took about 200 points a clock cycle where the edges alone need about 100. The whole-circuit decks print at 100 ns.
 
-**The element's resistors cost more simulation time than the modulator.** R1, R0, R2 and the fixed part of R3 were written as 358 series units. The generator now merges each untapped run into pieces of up to 27 units, each lengthened by the 0.27 µm of body that matches the heads it no longer has, so the unit ratio holds at the typical corner. The ladder's 16 tap steps stay single units. μ at the middle code moved from 0.4489 to 0.4521 at tt (trim bench), less than one step.
+**The element's resistors cost more simulation time than the modulator.** R1, R0, R2 and the fixed part of R3 were written as 358 series units. They were first merged into pieces lengthened by the 0.27 µm of body that matches the heads they no longer had, which kept the unit ratio but could never pass LVS, because LVS compares drawn body lengths within 1 % (R1 was 510.1 µm for 106 units against 482.3 µm drawn). Each piece is now written as it will be drawn, 1 µm wide and a whole number of 4.55 µm units long, with its own heads. The ladder's 16 tap steps stay single units.
 
 **A 200-cycle whole-circuit run takes about an hour of CPU, and the clock generator sets its step (open).** The circuit holds about 450 PSP transistors, and ngspice spends about 5 ms a Newton iteration loading them. In scratch decks cut at 20 µs (tt, 1.2 V, 27 °C, one thread), the clock generator alone, with 60 fF on each late phase and 30 fF on each early phase, took 697 accepted timepoints a microsecond, and the whole circuit took 709 in the same window, clustered at the same instants (the clock edge, the fall of the late phase and the start of the next phase). The clock generator's own events therefore set the step of the whole run. Each event costs 30 to 60 points at steps of 5 to 10 ps, and a slower edge does not help, because the step follows the charge tolerance of the small devices that switch. 300 fF more on every phase line made the run slower, not faster. Three changes were measured on the 20 µs deck and none was adopted:
 - A clock generator with fewer stages in series, whose early and late phases rise together and whose strobe stays high from the fall of φ2 to the next fall of the clock, cut the run from 413 s to 332 s, but at slow and −40 °C it stopped with "timestep too small" during the supply ramp, where the present one runs to 26.5 µs.
@@ -67,15 +67,17 @@ With the redesigned element, OTA and preamplifier and the later conversion start
 | 320u/1u | 72 | 100 | 0.97 °C | slow |
 | 640u/1u | 79 | 110 | 0.78 °C | slow |
 
-The element uses the last, with κ = −0.4713 fitted by `tools/fit_curvature.py` on the trim bench's nominal run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --samples 0`). μ at the middle code then lies between 0.411 (slow) and 0.490 (fast), inside the 10 % that the ladder can trim with about 0.005 to spare at each end. R2 went from 78 to 79 units to centre that window, because with 78 the fast corner with worst-case resistors gave 0.4959. Wider M6 (960u and 1280u) lowered the bow at tt further but bent the fast corner away from tt's constant (0.6 to 1.2 °C at fast). A constant applied to the reading in °C, T₁ + k·(T₁ − 25)(T₁ − 125), which does not scale with each part's gain, gave nearly the same worst case on the same thirty sweeps (0.91 against 0.96 °C for the second setting), so the reading keeps its term in μ.
+The element uses the last, with κ = −0.4713 fitted by `tools/fit_curvature.py` on the trim bench's nominal run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --samples 0`). μ at the middle code then lies between 0.411 (slow) and 0.490 (fast), inside the 10 % that the ladder can trim with about 0.005 to spare at each end. R2 went from 78 to 79 units to centre that window, because with 78 the fast corner with worst-case resistors gave 0.4959. Wider M6 (960u and 1280u) lowered the bow at tt further but bent the fast corner away from tt's constant (0.6 to 1.2 °C at fast). A constant applied to the reading in °C, T₁ + k·(T₁ − 25)(T₁ − 125), which does not scale with each part's gain, gave nearly the same worst case on the same thirty sweeps (0.91 against 0.96 °C for the second setting), so the reading keeps its term in μ. The drawable resistor pieces later moved these counts and κ, as the note on the hand-written element below gives.
 
 **The first OTA's offset missed its row.** Over seeds 1 to 10 the 20u/8u input pair gave σ(Vos) of 0.54 to 0.55 mV at every corner against 0.5 mV, and the pair alone accounted for about 0.44 mV. An 80u/4u pair (320 µm² each) in deeper weak inversion gives 0.38 to 0.40 mV (offset bench, `signoff sim signoff/cistherm.toml offset`) and 0.33 mV over 200 seeds at tt, with 11 % more gate load on the integrator's virtual ground and unity-gain frequencies 4 to 9 % higher. Twice the area at the old shape (40u/8u) cut ugf_int1 by 18 %, and wider top-source resistors did not help. The reference's replica XMR (20u/8u) no longer matches the pair's current density, so the pair's tail headroom rose by 33 to 74 mV. Restoring the replica would lower vcmi by about 50 mV, which was not done.
+
+**The hand-written element with merged groups.** Each group of parallel units is one area-scaled instance (M4, M5, M7, M3, the lift source, the start-up detector and the amplifier's tail), Cc is four 20 × 20 µm plates, and the tap tree is nMOS only, which takes the element from 167 to 79 MOS. The CMOS tree's pMOS halves were nearly off anyway, because their gates at 0 V sit only 0.16 to 0.36 V below the taps. The source resistance seen by the sampling capacitors is at most 117.6 kΩ (ss, 1.08 V, 125 °C, code 15) against 160 kΩ, from an AC test current into vptat in a scratch deck. The resistor pieces without their extra length changed the resistances and R1's temperature coefficient (fewer heads, whose coefficient is −950 ppm/K), so the counts became R1 112, R0 116, R2 83 and R3's fixed part 62 units, and κ was refitted from −0.4713 to −0.4512. With the old κ the nominal residual at slow was 0.86 °C, over its row. Over 100 trim-bench samples at tt, σ of μ at the middle code is 0.00179 against 0.00202 before the merge, within the ±7 % sampling spread of σ over 100 samples (`signoff sim signoff/cistherm.toml trim --corner tt --samples 100`, before and after, schematic). Merging deals every later sample anew, so a new worst seed is a new sample.
 
 **A false operating point at −40 °C.** At fast, −40 °C and mismatch seed 4, a DC sweep of temperature that started at −40 °C found Vref at 0.444 V instead of 0.470 V, and at tt seed 9 the trim bench's op at −40 °C gave μ = 0.317 instead of 0.351. The element's review traced both to ngspice falling back to a transient op when gmin and source stepping fail, not to a state of the cell: with the mirror gates forced and swept at every corner, temperature and seed, each case had exactly one stable crossing. The trim bench now sweeps down from 125 °C and reads its cold and hot figures from that sweep.
 
 **A load at the core density failed the trim and start-up benches.** Two core units as the amplifier's load put both pair drains at the mirror gates' voltage, which cut the systematic offset in the review's trial. In the trim bench, however, two of ten seeds at fast gave μ of 0.85 at the middle code, and the start-up bench at slow reported a final Vptat away from its DC working point (scratch tree, 2026-12-20). Whether these are states of the cell or operating points that ngspice failed to find was not traced. The load stays at 1.5u/8u.
 
-**The start-up branch's current cannot be read at the ports.** A bench source between the element's ports amp and pg carries what the amplifier supplies to the mirror gates at rest, which was meant to stand in for the start-up pull-down's current. It read 2.8 nA at tt and 11.5 nA at fast, against 0.001 and 0.11 nA through the pull-down itself, because the gates of the mirror's 1,750 µm² of devices leak more than the pull-down. startup_off therefore still reads the pull-down's drain current, which works on the schematic only.
+**The start-up branch's current cannot be read at the ports.** A bench source between the element's ports amp and pg carries what the amplifier supplies to the mirror gates at rest, which was meant to stand in for the start-up pull-down's current. It read 2.8 nA at tt and 11.5 nA at fast, against 0.001 and 0.11 nA through the pull-down itself, because the gates of the mirror's 1,750 µm² of devices leak more than the pull-down. The start-up bench now reads the pull-down's current from a copy of that device in the bench, driven from the labelled nets pg, su and lift, and I1 from a copy of R1's pieces driven from sa and s1, so it runs on an extraction too. At fast and 125 °C the copies read 1.3 % above the devices' own currents (0.112 against 0.110 nA), and they must be edited with the cell.
 
 ## Crossed corners
 
@@ -92,6 +94,14 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 The element's current follows the resistors' corner, so with best-case resistors at ss the sensing pair and M6 run at about 10 % more current, which bends the reading differently from tt at −40 °C.
 
 ## OTA and reference
+
+**The reference was a resistor string that the modulator pulled off its level (G3).** The string of 0.2 to 0.8 MΩ with 3 pF on each node settled with a time constant of about 9 µs, and in a whole-circuit run it sat about 207 mV off while the idle integrators were held in reset, because the reset holds both OTAs' outputs on vcmo and the OTAs' common-mode current error, −170 to −200 nA at tt, flows into it. Each node is now buffered. vcmo has an amplifier (0.14 µA tail) around an nMOS follower at 0.55 µA, vcmi a replica diode at 0.07 µA driving a follower of equal current density at 0.55 µA, and vcmp a second follower on the same gate at one eighth of that density, about 65 mV above vcmi. The cell adds 15 MOS and about 1.9 µW at tt. In a 60 µs whole-circuit cut at tt with idle integrators (schematic scratch deck), the levels settled to 0.6290, 0.5383 and 0.6957 V and moved by 0.02 to 0.07 mV from one end of φ1 to the next, where the string had sat 207 mV off. Each node settles within 1 mV 3 to 4 µs after the element's own outputs, because the element biases it, so the plan's 20 µs after the ramp is not reached at any corner: the element needs 30 to 51 µs after a 5 µs ramp. The failures met on the way were these:
+- Followers fed straight from the string needed gates at 0.95 to 1.0 V at slow, −40 °C and 1.08 V, beyond the compliance of the element's bias output, so an amplifier with a pMOS output drives the follower's gate.
+- A plain unity-gain amplifier had about 70 kΩ of output resistance, which the OTAs' common-mode current would have moved by more than 10 mV, so the follower sits inside the loop.
+- One amplifier for all three followers let vcmo's idle load move vcmi and vcmp too, so vcmi has a replica follower of its own.
+- A replica fed from the amplifier's own mirror closed a positive loop through the string, with 36 to 47° of margin, so the replica has a separate bias mirror.
+
+The stability and offset benches feed the reference an ideal 0.5 µA, while the element gives 0.34 to 0.71 µA over the corners and temperatures. With the element's current at slow and 125 °C a scratch DC deck gives vcmp at 0.85 V, against the clocks bench's fixed 0.7 V, so the preamplifier's pair headroom there is not judged at the level the modulator really has. The string rose the same way.
 
 **Duplicate instance names.** The netlist stopped with "device already exists", because SPICE names ignore case and XMNPa met XMNpa. The vcp bias devices were renamed.
 
