@@ -1,9 +1,6 @@
 Clock generator, gap latch, preamplifier and comparator
 .include sg13g2_stdcell.spice
 
-.param cload=1p
-.csparam cload_value={cload}
-
 * supply each device under test separately to read its power
 Vclk_sup vdd_clk 0 {vdd}
 Vlat_sup vdd_lat 0 {vdd}
@@ -15,21 +12,30 @@ Vaux_sup vdd_aux 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clk_src clk 1k
 
-Xclk vdd_clk 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe clockgen
+Xclk vdd_clk 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb gap gapb clockgen
 
-* load every phase with switch gates
-Cphi1 phi1 0 {cload}
-Cphi1b phi1b 0 {cload}
-Cphi1e phi1e 0 {cload}
-Cphi1eb phi1eb 0 {cload}
-Cphi2 phi2 0 {cload}
-Cphi2b phi2b 0 {cload}
-Cphi2e phi2e 0 {cload}
-Cphi2eb phi2eb 0 {cload}
+* load every phase line with the switch gates it drives in the modulator
+* Each line carries one device of the summed gate width, its channel at a
+* mid-rail level. The comparator below adds its strobe input to phi2b.
+Vmid mid 0 0.55
+
+* phi1 and phi2: seven tgates, the vptat nMOS and eight CMFB switches each
+XMphi1 mid phi1 mid 0 sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XMphi1b mid phi1b mid vdd_aux sg13_lv_pmos w=25.8u l=0.13u ng=3 as=8.772p ad=8.772p ps=52.28u pd=52.28u
+XMphi2 mid phi2 mid 0 sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XMphi2b mid phi2b mid vdd_aux sg13_lv_pmos w=25.8u l=0.13u ng=3 as=8.772p ad=8.772p ps=52.28u pd=52.28u
+
+* phi1e: six tgates on the virtual-ground and summing nodes
+XMphi1e mid phi1e mid 0 sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XMphi1eb mid phi1eb mid vdd_aux sg13_lv_pmos w=18u l=0.13u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+
+* phi2e: four tgates on the virtual-ground nodes
+XMphi2e mid phi2e mid 0 sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMphi2eb mid phi2eb mid vdd_aux sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * toggle the latch input inside phi1, at 2.75 us and 4.75 us
 Vd d 0 PULSE(0 {vdd} 2.75u 100p 100p 2u 4u)
-Xlat vdd_lat 0 d lq phi1 phi2 gaplatch
+Xlat vdd_lat 0 d lq lqb gap gapb gaplatch
 
 * load the latch with three switch-driver gates
 Xfo1 fo1 lq vdd_aux 0 sg13g2_inv_1
@@ -51,10 +57,10 @@ Cinn inn 0 100f
 Iib vdd_aux ib 0.5u
 
 Xpre vdd_pre 0 inp inn outp outn ib preamp
-Xcmp vdd_cmp 0 outp outn strobe q qb comparator
+Xcmp vdd_cmp 0 outp outn phi2b q qb comparator
 
 .options method=gear reltol=1e-4
-.save v(phi1) v(phi2) v(phi1e) v(phi2e) v(strobe) v(lq) v(q) v(qb)
+.save v(phi1) v(phi2) v(phi1e) v(phi2e) v(phi2b) v(lq) v(q) v(qb)
 .save v(xcmp.setb) v(xcmp.resetb)
 .save v(vdd_aux) v(outp) v(outn) i(Vclk_sup) i(Vlat_sup) i(Vpre_sup) i(Vcmp_sup)
 
@@ -112,8 +118,8 @@ while period < 6
   meas tran tf2 when v(phi2)=$&vh fall=1 td=$&ta
   meas tran tr1 when v(phi1)=$&vh rise=1 td=$&ta
   meas tran tf2e when v(phi2e)=$&vh fall=1 td=$&ta
-  meas tran tsr when v(strobe)=$&vh rise=1 td=$&ta
-  meas tran tsf when v(strobe)=$&vh fall=1 td=$&ta
+  meas tran tsr when v(phi2b)=$&vh rise=1 td=$&ta
+  meas tran tsf when v(phi2b)=$&vh fall=1 td=$&ta
   meas tran tdec when dec_node=$&vh fall=1 td=$&ta
   meas tran tf1 when v(phi1)=$&vh fall=1 td=$&tb
   meas tran tr2 when v(phi2)=$&vh rise=1 td=$&tb
@@ -135,7 +141,7 @@ end
 * time the output flip after the sign change at 3 us
 let tsr = 0
 let tqf = 1
-meas tran tsr when v(strobe)=$&vh rise=1 td=3.3u
+meas tran tsr when v(phi2b)=$&vh rise=1 td=3.3u
 meas tran tqf when v(q)=$&vh fall=1 td=3.3u
 let decide_max = max(decide_max, tqf - tsr)
 
@@ -184,10 +190,7 @@ meas tran i_pre avg i(Vpre_sup) from=2u to=6u
 meas tran i_cmp avg i(Vcmp_sup) from=2u to=6u
 let power_clockgen_uw = -1e6*vsup*i_clk
 let power_uw = -1e6*vsup*(i_clk + i_lat + i_pre + i_cmp)
-* estimate the share spent charging the eight phase loads
-let power_loads_uw = 1e6*8*cload_value*vsup*vsup*1e6
 echo "power_clockgen_uw = $&power_clockgen_uw"
-echo "power_loads_uw = $&power_loads_uw"
 echo "power_uw = $&power_uw"
 .endc
 .end

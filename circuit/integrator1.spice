@@ -1,28 +1,21 @@
 * First integrator with input reversal
-.subckt integrator1 vdd vss vptat vref vsense vcmi vcmo ib outp outn sel rst
+.subckt integrator1 vdd vss vptat vref vsense vcmi vcmo ib outp outn sel selb rst rstb
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 
-* selection decode, low in the gaps so sel may change there
-Xselb selb sel vdd vss sg13g2_inv_1
-Xd2v s2v phi2b selb vdd vss sg13g2_nor2_1
-Xd2g s2g phi2b sel vdd vss sg13g2_nor2_1
-Xd1v s1v phi1b selb vdd vss sg13g2_nor2_1
-Xd1g s1g phi1b sel vdd vss sg13g2_nor2_1
-Xd2vb s2vb s2v vdd vss sg13g2_inv_1
-Xd2gb s2gb s2g vdd vss sg13g2_inv_1
-Xd1vb s1vb s1v vdd vss sg13g2_inv_1
-Xd1gb s1gb s1g vdd vss sg13g2_inv_1
-Xrstb rstb rst vdd vss sg13g2_inv_1
+* select X for both capacitors, static within a cycle
+* sel changes only in the gaps, while neither capacitor is connected to x.
+* These switches sit in series with a phase switch, so they are twice its width.
+Xx_ref vref x sel selb vdd vss tgate wn=3u wp=6u
+XMx_sense x selb vsense vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * positive sampling capacitor: vptat in phi1, X in phi2
-Xp_ptat vptat lp phi1 phi1b vdd vss tgate
-Xp_ref vref lp s2v s2vb vdd vss tgate
-Xp_sense vsense lp s2g s2gb vdd vss tgate
+* vptat sits near 0.2 V, so an nMOS alone passes it, sized as the tgate's nMOS.
+XMp_ptat vptat phi1 lp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xp_x x lp phi2 phi2b vdd vss tgate
 
 * negative sampling capacitor: X in phi1, vptat in phi2
-Xn_ptat vptat ln phi2 phi2b vdd vss tgate
-Xn_ref vref ln s1v s1vb vdd vss tgate
-Xn_sense vsense ln s1g s1gb vdd vss tgate
+XMn_ptat vptat phi2 ln vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xn_x x ln phi1 phi1b vdd vss tgate
 
 * Cs1 = 100 fF, top plates on the virtual-ground side
 XCs1p rp lp cap_cmim w=8.11u l=8.11u
@@ -49,6 +42,7 @@ Xota vdd vss inp inn outp outn vcmo ib phi1 phi2 phi1b phi2b cmfb cmfb ota
 * estimated wire loads
 Cw_lp lp vss 5f
 Cw_ln ln vss 5f
+Cw_x x vss 5f
 Cw_inp inp vss 3f
 Cw_inn inn vss 3f
 Cw_outp outp vss 10f

@@ -1,8 +1,6 @@
 * Second integrator, delaying, no reversal
-.subckt integrator2 vdd vss in_p in_n vcmi vcmo ib outp outn rst
+.subckt integrator2 vdd vss in_p in_n vcmi vcmo ib outp outn rst rstb
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-
-Xrstb rstb rst vdd vss sg13g2_inv_1
 
 * input plates: y1 in phi1, vcmo in phi2
 Xp_in in_p lp phi1 phi1b vdd vss tgate

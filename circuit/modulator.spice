@@ -2,15 +2,15 @@
 .subckt modulator vdd vss vptat vref vsense ib1 ib2 ib3 ib4 clk sel_d rst_d bs
 
 Xref vdd vss ib4 vcmi vcmo vcmp vcmo reference
-Xclk vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe clockgen
+Xclk vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb gap gapb clockgen
 
 * controls pass only in the non-overlap gaps
-Xsel_latch vdd vss sel_d sel phi1 phi2 gaplatch
-Xrst_latch vdd vss rst_d rst phi1 phi2 gaplatch
+Xsel_latch vdd vss sel_d sel selb gap gapb gaplatch
+Xrst_latch vdd vss rst_d rst rstb gap gapb gaplatch
 
-Xint1 vdd vss vptat vref vsense vcmi vcmo ib1 y1p y1n sel rst
+Xint1 vdd vss vptat vref vsense vcmi vcmo ib1 y1p y1n sel selb rst rstb
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb integrator1
-Xint2 vdd vss y1p y1n vcmi vcmo ib2 y2p y2n rst
+Xint2 vdd vss y1p y1n vcmi vcmo ib2 y2p y2n rst rstb
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb integrator2
 
 * adder: 50 fF each, equal weights for 2*k2*y1 + y2 with k2 = 0.5
@@ -30,7 +30,8 @@ Xsp_cm sp vcmp phi1e phi1eb vdd vss tgate
 Xsn_cm sn vcmp phi1e phi1eb vdd vss tgate
 
 Xpre vdd vss sp sn pop pon ib3 preamp
-Xcmp vdd vss pop pon strobe bs bsb comparator
+* strobe on the fall of phi2, reset while phi2 is on
+Xcmp vdd vss pop pon phi2b bs bsb comparator
 
 * estimated wire loads
 Cw_y1p y1p vss 10f

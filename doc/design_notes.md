@@ -117,6 +117,14 @@ The stability and offset benches feed the reference an ideal 0.5 µA, while the 
 
 ## Clock generator, switches, preamplifier and comparator
 
+**The clock generator and the switch drive set the whole-circuit step (G2, G5).** The landed generator had about eight serial events a half period (buffers, early phase, hold ramp and detector, late phase, release ramp and detector, strobe), and the first integrator decoded sel into four gated phases. The generator now drives one three-section RC ladder (312 kΩ, 250 fF) from the buffered clock for both edges and reads the hold on its first tap and the release at its end with two long-channel detectors, so a half period has three bursts of timepoints: the clock edge, the hold and the release. The early phases are nand(clk, rel) and nor(clk, rel), the late phases nand(hold, rel) and nor(hold, rel). A shared gap signal nor(φ1, φ2) drives both gap latches, whose keeper inverter gives the complement output. The comparator is clocked from φ2b, so it decides as φ2 falls and resets while φ2 is on, and the strobe output is gone. In the first integrator one node x is set to vref or vss_sense by the latched sel, static within a cycle, and each sampling capacitor's input plate has one switch on φ1 and one on φ2, with single nMOS switches at vptat. That takes the generator from 60 to 36 MOS, each gap latch from 16 to 10 and the first integrator's switches and decode from 56 to 25. The clocks bench now loads each phase line with one device of the summed gate width of the switches on it, so the gap is measured under the real load. In a 30 µs whole-circuit cut at tt the new drive took 500 accepted timepoints a clock cycle from 10 to 30 µs against 700, and 71,385 Newton iterations against 103,994 (scratch decks, schematic). It draws about 1.7 µW at tt with the real load, against 2.61 µW for the landed cell on the same bench and the plan's 2.0 µW share. The failures met on the way were these:
+- With 0.6/2 µm detector pMOS the threshold sat below mid-rail and the two gaps were 51 and 74 ns at tt. A 2/2 µm pMOS evens them.
+- The bare first tap jumps a third of the clock step at once, so the hold came 8.3 ns after one clock edge. 24 fF on the tap gives 14 ns at tt and 11 ns at fast.
+- Slow late edges from weak pull-downs in place of the hold detector gave a lead of 0.8 to 8.7 ns, brought the timepoints back and cut the gap at the pMOS threshold to 46 to 52 ns, so the detector stays.
+- Driving φ1 ahead of φ1b flipped the sign of the feedthrough on vref at the end of φ1 without reducing it, and cost 2 MOS and 0.13 µW, so it was reverted.
+
+The two-ramp candidate below moved the input ratio at the end of φ1 and not μ for a reason that this work found in the waveforms. The charge is frozen when φ1e falls, while the bench read the inputs 1 ns before φ1's mid-rail fall. The φ1 edge feeds through the wide pMOS half of the input switch onto vptat, which carries only about 20 fF and a high source resistance, by 5 to 6 mV. With the landed sharp edge the read came before that kick, but the candidate's 17 to 31 ns edges put the read inside it, and 6 mV on vptat is 0.013 in the ratio at Vref of 0.47 V, which matches its rise from 0.4548 to 0.4679. The sensor and supply benches now read the inputs 1 ns before φ1e falls, where the charge is taken.
+
 **A clock generator with two shared ramps and no detectors (candidate, not adopted).** A scratch copy of the clock generator was built to cut the events per half period. One RC node on the clock pin (hold, 103 kΩ and 121 fF) and a three-section RC ladder from it (rel) are read directly by four stacked gates, which drive phi1eb, phi1b, phi2e and phi2, and an inv_2 makes each complement. Early and late phases rise together, and strobe is inv(phi2), so the comparator resets in a cluster that occurs anyway. The clocks bench (`signoff sim signoff/cistherm.toml clocks` in the scratch tree at each corner, schematic) gives gaps of 68 to 79 ns at tt, 91 to 110 ns at slow and 47 to 56 ns at fast, early leads of 12 to 35 ns, comp_ok and latch_ok of 1, and 9.6 to 20.2 µW against 10.7 to 20.3 µW for the landed cell. The clock generator alone takes 447 accepted points a microsecond instead of 697. In 20 µs whole-circuit cuts at tt it needs 45,960 Newton iterations at xtrtol = 3 (67,761 with the landed cell), 51,141 at xtrtol = 2 and 38,207 at xtrtol = 7. At slow and −40 °C it still stops at xtrtol = 3 (29.0 µs) but runs 30 µs clean at xtrtol = 2 in 79,014 iterations, and at fast and −40 °C it ran 20 µs clean at xtrtol = 3. The gap is now timed from the clock edge through the ladder, so it depends on the phase load, and strobe stays high for about 570 ns instead of 90 ns. Full 200-cycle runs of a scratch tree with this cell and xtrtol = 2 (`signoff sim benches/whole_circuit.toml sensor` at tt, 2026-12-20, schematic) took 60 to 64 CPU-minutes at −40, 27 and 125 °C, against 76 to 85 for the landed cell, and failed the function. mu_error was 0.0151, 0.0155 and 0.0168, over the 0.015 limit at all three. The converter's μ stayed at 0.4524, as with the landed cell (0.4520), but the ratio of the element's outputs at the end of φ1 rose to 0.4679 from 0.4548, so the new phases disturb Vptat and Vref. Its review (see the design review) found that the 1 pF on every line of the clocks bench hides a shorter gap and lead under the modulator's lighter real load, and that phi2 and phi2e now rise in 17 to 31 ns, so the gap at the switches' thresholds is shorter than the bench reports. Which of these disturbs Vptat and Vref was not traced. The cell is not adopted. The failures met while building it were these:
 - Every extra gate in series costs one more sharp transition and about 15 to 30 points, so an added detector and nand for phase 1, and clamps that reset each ramp after use, made it dearer.
 - Strobe falling at the start of phase 1 added the comparator's reset to the busiest cluster, 114 points against 89 with strobe = inv(phi2).
