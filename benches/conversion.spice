@@ -1,47 +1,43 @@
 * cistherm whole-circuit stimulus
-* The including deck sets vsupply, and for other cycle counts compiles other logic.
+* The including deck sets vlogic, tclk and treset, drives the nodes vsup (the supply) and
+* start_unit (start, 0 to 1), and defines the logic model cistherm_logic, whose
+* conversion length differs per bench.
 .include sg13g2_stdcell.spice
 .include circuit/integrator1.spice
 .include circuit/integrator2.spice
 .include circuit/modulator.spice
 .include circuit/cistherm.spice
 
-* logic built for CYCLES = 200
-.model cistherm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cistherm_200.vvp"]
-.model cistherm_to_logic adc_bridge(in_low={vsupply/2} in_high={vsupply/2} rise_delay=100p fall_delay=100p)
-.model cistherm_from_logic dac_bridge(out_low=0 out_high={vsupply} t_rise=1n t_fall=1n)
+.model cistherm_to_logic adc_bridge(in_low={vlogic/2} in_high={vlogic/2} rise_delay=100p fall_delay=100p)
+.model cistherm_from_logic dac_bridge(out_low=0 out_high={vlogic} t_rise=1n t_fall=1n)
 
 .param code=8
-.param tramp=5u
+.param t0v={floor(code/1)-2*floor(code/2)}
+.param t1v={floor(code/2)-2*floor(code/4)}
+.param t2v={floor(code/4)-2*floor(code/8)}
+.param t3v={floor(code/8)-2*floor(code/16)}
 
-* hold the logic in reset until the element and the references have settled
-* After the 5 us ramp the element's mu is within 0.005 only after 25 to 45 us,
-* and vcmi within 1 mV only after about 60 us.
-.param treset=66u
-.param tstart=70.2u
-.csparam tconv={tstart+0.3u}
-.csparam tend={tstart+200.3u}
-.csparam tstop={tstart+201.8u}
-
-* supply ramp from zero
-Vsup vsup 0 pwl(0 0 {tramp} {vsupply})
+* supply through 1 ohm
 Rsup vsup vdd 1
 
-* 1 MHz clock, 1 kohm source, 2 ns edges
-Vclk clk_src 0 pulse(0 {vsupply} 0.5u 2n 2n 498n 1u)
+* Every input is scaled by the supply, so that its levels follow a supply step.
+* 1 MHz clock from tclk on, 1 kohm source, 2 ns edges
+Vclk clk_unit 0 pulse(0 1 {tclk} 2n 2n 498n 1u)
+Bclk clk_src 0 v=v(clk_unit)*v(vsup)
 Rclk clk_src clk 1k
 
-* start held high once raised
-Vrst rst_src 0 pwl(0 0 {treset} 0 {treset+2n} {vsupply})
+* logic reset and start
+Vrst rst_unit 0 pwl(0 0 {treset} 0 {treset+2n} 1)
+Brst rst_src 0 v=v(rst_unit)*v(vsup)
 Rrst rst_src rst_n 1k
-Vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vsupply})
+Bstart start_src 0 v=v(start_unit)*v(vsup)
 Rstart start_src start 1k
 
 * trim code
-Vt0 t0_src 0 {vsupply*(floor(code/1)-2*floor(code/2))}
-Vt1 t1_src 0 {vsupply*(floor(code/2)-2*floor(code/4))}
-Vt2 t2_src 0 {vsupply*(floor(code/4)-2*floor(code/8))}
-Vt3 t3_src 0 {vsupply*(floor(code/8)-2*floor(code/16))}
+Bt0 t0_src 0 v={t0v}*v(vsup)
+Bt1 t1_src 0 v={t1v}*v(vsup)
+Bt2 t2_src 0 v={t2v}*v(vsup)
+Bt3 t3_src 0 v={t3v}*v(vsup)
 Rt0 t0_src trim0 1k
 Rt1 t1_src trim1 1k
 Rt2 t2_src trim2 1k
@@ -78,7 +74,7 @@ Cl_busy busy 0 10f
 * At 7 the run stopped at a phi1 edge, and at 3 it ran past that point.
 .options method=gear reltol=1e-4 xtrtol=3
 .save i(vsup) v(done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19)
-.save v(xip.xmod.phi1) v(xip.xmod.phi2) v(xip.vptat) v(xip.vref) v(xip.bs)
+.save v(xip.xmod.phi1) v(xip.xmod.phi1e) v(xip.xmod.phi2) v(xip.vptat) v(xip.vref) v(xip.bs)
 .save v(xip.xmod.sel) v(xip.xmod.rst)
 .save v(xip.xmod.y1p) v(xip.xmod.y1n) v(xip.xmod.y2p) v(xip.xmod.y2n)
 .save v(xip.xmod.xint1.inp) v(xip.xmod.xint1.inn)

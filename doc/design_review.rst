@@ -237,3 +237,108 @@ The element was redesigned for F1, F2, F9 and F10: the sensing pair's drains ret
      - Minor
      - Open. A lift that rises less with temperature would share the margin better.
      - No row judges the amplifier's margins. ``element_supply`` and ``element_residual`` move when they are lost.
+
+Review of the corners work
+--------------------------
+
+The landed project was read again once the element held its rows at every corner and seed, and the whole-circuit transient was measured on scratch copies: a CPU profile, a count of every transistor instance, the element with its parallel units merged, a start from the DC operating point, and a stop under diagnostic builds of ngspice-45. A second reading covered the amended plan (W1 to W8), and a third read ahead to the drawn element and the model (M1 to M5). Each finding is listed with the row or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The sensor deck at slow and −40 °C stops at 14.1 µs with "timestep too small", and a build of ngspice-45 that restores the last accepted solution before a retry runs through. In the installed ngspice a failed Newton solve leaves NaN in the iterate that the kit's OSDI devices restart from.
+     - Serious
+     - A point where the installed ngspice stops stands in the pending list under each of its rows with a reason that starts with 'tool:', and the circuit keeps fewer and cleaner events. No margin is traded for it.
+     - WHOLE_CIRCUIT_G1
+   * - G2
+     - A whole-circuit run costs 70 to 110 CPU-minutes, so the sensor and supply benches cannot run in CI.
+     - Serious
+     - Area-scaled groups in the element, an nMOS tap tree, a leaner clock generator and switch drive, a stopped bench clock while the element settles, and a supply bench of one power-up with two 64-cycle conversions read with the residue.
+     - WHOLE_CIRCUIT_G2
+   * - G3
+     - The common modes came from a resistor string of 0.2 to 0.8 MΩ, which the idle reset pulled about 207 mV off its level.
+     - Serious
+     - Each common mode is buffered (design notes).
+     - ``sensor_settle_vcmi`` to ``sensor_settle_vcmp`` and ``sensor_move_vcmi`` to ``sensor_move_vcmp`` at every corner and temperature, and ``pm_reference``.
+   * - G4
+     - The tap tree and trim inverters are 68 of 483 MOS and are static during a conversion.
+     - Minor
+     - The tree is nMOS only, 38 MOS, and the source resistance seen by the sampling capacitors is at most 117.6 kΩ against 160 kΩ (ss, 1.08 V, 125 °C, code 15, scratch deck).
+     - The trim rows at every corner and seed, ``mu_tracking`` through the sampled inputs, and the MOS count in the README.
+   * - G5
+     - The clock generator draws 2.79 µW against 2.0 µW for the clock generator, gap latches and switch drivers together.
+     - Minor
+     - WHOLE_CIRCUIT_G5
+     - ``power``, which judges the whole IP, and the clocks bench's power figure in the README.
+   * - W1
+     - The element settles last, up to 41 µs after a 5 µs ramp at fast and 125 °C, and a start error biases a sinc2 reading by about 2δτ/N.
+     - Serious
+     - The conversion starts at 55.2 µs, after the element's μ is within 8·10⁻⁴ of its final value at every corner and temperature (30 to 51 µs in a scratch deck of the element alone), and the supply bench powers up once and steps the supply between its conversions.
+     - ``sensor_settle_mu`` and ``supply_settle_mu``, at most 8·10⁻⁴, with ``sensor_settle_vptat`` and ``sensor_settle_vref``.
+   * - W2
+     - One stopping point leaves every point of its row unjudged.
+     - Serious
+     - ``mu_tracking`` and ``supply`` are split by corner into project rows on the same runs.
+     - ``mu_tracking_tt``, ``mu_tracking_slow``, ``mu_tracking_fast``, ``supply_tt``, ``supply_slow`` and ``supply_fast``.
+   * - W3
+     - The stand-ins and the cause of a stop were not shown.
+     - Serious
+     - Each 'tool:' item gives the stop time, ngspice's message and the last point's Newton iterations, and names its stand-in or says plainly that the row is not measured there.
+     - WHOLE_CIRCUIT_W3
+   * - W4
+     - The CPU targets did not add up, and rows written without the locked rows' points make runs of their own.
+     - Serious
+     - Every sensor row is written at the locked points (at = {temp = [-40, 27, 125]}) and every supply row at 27 °C, both benches set minutes, and the README counts the stopped runs.
+     - The CPU of each run and of CI in the README, by run.
+   * - W5
+     - signoff's own extraction writes every drawn finger as a device, about 298 for the element.
+     - Serious
+     - The drawn element is to be simulated from Magic's extraction with parallel devices merged, given as its ``extracted`` netlist. Each group's middle nodes are one net in the schematic already.
+     - ``element_layout`` in the pending list, with the drawing of the element.
+   * - W6
+     - Merging deals every later mismatch sample anew.
+     - Minor
+     - σ of μ at the middle code over 100 trim-bench samples at tt is 0.00179 after the merge against 0.00202 before, within the sampling spread of σ over 100 samples.
+     - The run recorded in the design notes. No row judges σ of ``mu_mid``.
+   * - W7
+     - A residue test with a loose tolerance cannot fail.
+     - Minor
+     - The supply figure code is tested on the ideal modulator with several unequal inputs within 1e-9, and a dropped residue or one of the wrong sign misses by more than 1e-6.
+     - ``tests/test_bench.py``.
+   * - W8
+     - ``crossed_passives`` was missing from what may stay pending, and the planted fault's build line ran a generator that the hand-written element removes.
+     - Minor
+     - ``crossed_passives`` stays in the pending list while unmet, and the tap-tree fault patches ``cells/element.spice`` with no build step.
+     - The fault entry in ``signoff/cistherm.toml``, caught by ``trim_step``.
+   * - M1
+     - The element's resistor pieces counted missing contact heads as body, 5.8 % against LVS's 1 %, and Cc was beyond Magic's 30 µm generator limit.
+     - Serious
+     - Each piece is written as it will be drawn, a whole number of 4.55 µm units long, and Cc is four 20 × 20 µm plates.
+     - ``element_layout`` in the pending list, whose LVS will judge it.
+   * - M2
+     - The simulated extraction would be larger than the budget assumes.
+     - Serious
+     - Each group's middle nodes are one net, and the resistor pieces are few and long (33 rppd in the element).
+     - ``element_layout`` in the pending list.
+   * - M3
+     - The start-up bench read device currents by instance name, which an extraction does not have.
+     - Serious
+     - The bench reads the pull-down's current from a copy of that device driven from the nets pg, su and lift, and I1 from a copy of R1 driven from sa and s1. The cell lists every inner net that a bench names.
+     - ``startup``, ``startup_fast``, ``startup_slow`` and ``startup_off`` at every corner.
+   * - M4
+     - The model would be told to reproduce a gap between μ and the input ratio whose cause is unknown.
+     - Serious
+     - For the model work: a short transient of the first integrator at fixed sel that measures the charge per cycle.
+     - ``cistherm:spec:model_agreement`` in the pending list.
+   * - M5
+     - Two planted faults would not be caught as offered.
+     - Minor
+     - For the layout and model work: the layout fault in the element's own configuration with fails = "lvs", and the model fault aimed at resolution.
+     - ``fault_layout`` and ``fault_model_circuit`` in the pending list.

@@ -10,7 +10,8 @@ VDD = 1.2
 PERIOD = 1e-6
 FIGURES = ["mu", "mu_residue", "ratio", "mu_error", "mu_residue_error", "reading_c", "data",
            "data_mismatch", "control_edge_ns", "controls_in_phase", "vin1_first_v",
-           "settle_vptat_mv", "settle_vref_mv", "settle_vcmi_mv", "settle_vcmo_mv", "settle_vcmp_mv"]
+           "settle_vptat_mv", "settle_vref_mv", "settle_vcmi_mv", "settle_vcmo_mv", "settle_vcmp_mv",
+           "settle_mu", "move_vcmi_mv", "vcmi_v", "move_vcmo_mv", "vcmo_v", "move_vcmp_mv", "vcmp_v"]
 
 
 def pulse(time, rise, fall, edge=2e-9):
@@ -20,19 +21,46 @@ def pulse(time, rise, fall, edge=2e-9):
     return VDD * (up - down)
 
 
-def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, late_sel=False,
-                     drift=0.0, vcmi_late=0.0):
-    """Write a waveform and data file of an ideal conversion, as the deck lays them out.
+def write_conversion(folder, name, vptat, vref, cycles, **options):
+    """Write a waveform and data file of an ideal conversion, as the sensor deck lays them out."""
+    columns, data = ideal_conversion(vptat, vref, cycles, **options)
+    save_waves(folder / f"{name}.dat", columns)
+    (folder / f"{name}.txt").write_text(f"data = {data}\ndone = 1\n")
+    return data
+
+
+def write_supply(folder, low, high, cycles, **options):
+    """Write the supply deck's files: two ideal conversions, one after the other in one run.
+
+    low and high are (vptat, vref) pairs. options apply to the first conversion, and
+    high_options to the second.
+    """
+    high_options = options.pop("high_options", {})
+    first, data_low = ideal_conversion(*low, cycles, **options)
+    second, data_high = ideal_conversion(*high, cycles, **high_options)
+    offset = first["time"][-1] + 2e-9
+    second["time"] = second["time"] + offset
+    columns = {key: np.concatenate([first[key], second[key]]) for key in first}
+    save_waves(folder / "supply.dat", columns)
+    (folder / "low.txt").write_text(f"data = {data_low}\ndone = 1\n")
+    (folder / "high.txt").write_text(f"data = {data_high}\ndone = 1\n")
+
+
+def ideal_conversion(vptat, vref, cycles, idle=2, vsense=0.01, late_sel=False, drift=0.0,
+                     vcmi_late=0.0, vcmo_ripple=0.0):
+    """Return the waveform columns and the data of an ideal conversion.
 
     drift is the change of vptat from one cycle's end of phi1 to the next, in volts.
     vcmi_late is how far vcmi still is below its final value at the first end of phi1,
-    decaying with a time constant of three cycles.
+    decaying with a time constant of three cycles. vcmo_ripple is added to vcmo in every
+    phi2 and in the gap after it.
     """
     sel, y1_end, y2_end = modulator.convert(vptat + drift * np.arange(cycles), vref, cycles)
     total = idle + cycles + 2
     time = np.arange(0, total * PERIOD, 2e-9)
-    first_sample = idle * PERIOD + 440e-9
+    first_sample = idle * PERIOD + 430e-9
     phi1 = np.zeros_like(time)
+    phi1e = np.zeros_like(time)
     phi2 = np.zeros_like(time)
     rst = np.zeros_like(time)
     bs = np.zeros_like(time)
@@ -42,6 +70,7 @@ def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, lat
     for cycle in range(total):
         start = cycle * PERIOD
         phi1 += pulse(time, start + 60e-9, start + 440e-9)
+        phi1e += pulse(time, start + 60e-9, start + 430e-9)
         phi2 += pulse(time, start + 560e-9, start + 940e-9)
         index = cycle - idle
         if index == 0:
@@ -57,17 +86,16 @@ def write_conversion(folder, name, vptat, vref, cycles, idle=2, vsense=0.01, lat
             y1[inside] = y1_end
             y2[inside] = y2_end
     columns = {
-        "time": time, "phi1": phi1, "phi2": phi2,
+        "time": time, "phi1": phi1, "phi1e": phi1e, "phi2": phi2,
         "vptat": vptat + vsense + drift * (time - first_sample) / PERIOD,
         "vref": np.full_like(time, vref + vsense),
         "vsense": np.full_like(time, vsense), "bs": bs, "sel": selw, "rst": rst,
         "y1": y1, "y2": y2, "vin1": np.full_like(time, 0.65),
         "vcmi": 0.65 - vcmi_late * np.exp(-(time - first_sample) / (3 * PERIOD)),
-        "vcmo": np.full_like(time, 0.55), "vcmp": np.full_like(time, 0.70),
+        "vcmo": 0.55 + vcmo_ripple * (np.mod(time, PERIOD) > 500e-9),
+        "vcmp": np.full_like(time, 0.70),
     }
-    save_waves(folder / f"{name}.dat", columns)
-    (folder / f"{name}.txt").write_text(f"data = {sinc2.double_sum(sel)}\ndone = 1\n")
-    return sel
+    return columns, sinc2.double_sum(sel)
 
 
 def save_waves(path, columns):
@@ -95,6 +123,7 @@ def power_up(path, ramp=5e-6, release=True):
     scale = np.clip(new_time / ramp, 0, 1)
     dip = 0.05 * np.clip(1 - np.abs(new_time - crossing - 1e-9) / 0.5e-9, 0, None)
     columns["phi1"] *= scale
+    columns["phi1e"] *= scale
     columns["phi2"] *= scale
     held = columns["rst"] if release else np.full_like(new_time, VDD)
     columns["rst"] = held * scale - dip
@@ -123,14 +152,30 @@ def test_settling_at_the_start_is_measured(tmp_path):
     assert result.settle_mv["vptat"] == pytest.approx(0.0, abs=1e-9)
 
 
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
 @pytest.mark.parametrize("late_low, late_high", [(0.003, 0.001), (0.001, 0.003)])
 def test_supply_settling_is_the_worse_run(tmp_path, capsys, late_low, late_high):
-    write_conversion(tmp_path, "low", 0.315, 0.70, 40, vcmi_late=late_low)
-    write_conversion(tmp_path, "high", 0.315, 0.70, 40, vcmi_late=late_high)
+    write_supply(tmp_path, (0.315, 0.70), (0.315, 0.70), 40, vcmi_late=late_low,
+                 high_options={"vcmi_late": late_high})
     bench.supply(tmp_path, 40)
-    text = capsys.readouterr().out
-    settle = float(text.split("settle_vcmi_mv = ")[1].split()[0])
-    assert settle == pytest.approx(3.0, rel=1e-3)
+    figures = printed(capsys.readouterr().out)
+    assert figures["settle_vcmi_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("ripple_low, ripple_high", [(0.004, 0.0), (0.0, 0.004)])
+def test_common_mode_movement_is_the_worse_run(tmp_path, capsys, ripple_low, ripple_high):
+    write_supply(tmp_path, (0.315, 0.70), (0.315, 0.70), 40, vcmo_ripple=ripple_low,
+                 high_options={"vcmo_ripple": ripple_high})
+    bench.supply(tmp_path, 40)
+    figures = printed(capsys.readouterr().out)
+    # the end of phi2 sees the ripple, the end of phi1 does not
+    assert figures["move_vcmo_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["move_vcmi_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vcmo_v"] == pytest.approx(0.55, abs=1e-9)
+    assert figures["vcmi_v"] == pytest.approx(0.65, abs=1e-9)
 
 
 def test_settling_needs_the_common_modes(tmp_path):
@@ -155,12 +200,44 @@ def test_cycle_count_must_match(tmp_path):
 
 
 def test_supply_shift_in_degrees(tmp_path, capsys):
-    write_conversion(tmp_path, "low", 0.315, 0.70, 40)
-    write_conversion(tmp_path, "high", 0.315 * 1.001, 0.70, 40)
+    write_supply(tmp_path, (0.315, 0.70), (0.315 * 1.001, 0.70), 40)
     bench.supply(tmp_path, 40)
-    text = capsys.readouterr().out
-    shift = float(text.split("shift_c = ")[1].split()[0])
-    assert shift == pytest.approx(298.15 * 0.45e-3 / 0.45, rel=1e-3)
+    figures = printed(capsys.readouterr().out)
+    assert figures["shift_c"] == pytest.approx(298.15 * 0.45e-3 / 0.45, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((0.2891, 0.6410), (0.3127, 0.6983)),
+    ((0.3127, 0.6983), (0.2891, 0.6410)),
+    ((0.1700, 0.7900), (0.4400, 0.5600)),
+])
+def test_supply_reads_each_conversion_with_its_residue(tmp_path, capsys, low, high):
+    cycles = 64
+    write_supply(tmp_path, low, high, cycles)
+    first, second = bench.supply(tmp_path, cycles)
+    assert first.mu_residue == pytest.approx(low[0] / low[1], abs=1e-9)
+    assert second.mu_residue == pytest.approx(high[0] / high[1], abs=1e-9)
+    figures = printed(capsys.readouterr().out)
+    exact = 298.15 * abs(high[0] / high[1] - low[0] / low[1]) / 0.45
+    assert figures["shift_c"] == pytest.approx(exact, rel=1e-5)
+    assert figures["data_mismatch"] == 0
+
+    # a dropped residue or one of the wrong sign misses by far more than the tolerance
+    for ratio in (low[0] / low[1], high[0] / high[1]):
+        sel, y1, y2 = modulator.convert(ratio * 0.7, 0.7, cycles)
+        data = sinc2.double_sum(sel)
+        dropped = sinc2.mu_from_data(data, cycles)
+        swapped = (data - (y2 + sinc2.K2 * y1) / (sinc2.K1 * sinc2.K2 * 0.7)) / sinc2.terms(cycles)
+        assert abs(dropped - ratio) > 1e-6
+        assert abs(swapped - ratio) > 1e-6
+
+
+def test_supply_needs_two_conversions(tmp_path):
+    write_conversion(tmp_path, "supply", 0.315, 0.70, 40)
+    (tmp_path / "low.txt").write_text("data = 1\ndone = 1\n")
+    (tmp_path / "high.txt").write_text("data = 1\ndone = 1\n")
+    with pytest.raises(waves.WaveError, match="released 1 times, not 2"):
+        bench.supply(tmp_path, 40)
 
 
 def test_nearest_distance_in_both_orders():
@@ -285,7 +362,7 @@ def test_power_up_glitch_is_not_the_release(tmp_path):
 def test_power_up_glitch_without_release_fails(tmp_path):
     write_conversion(tmp_path, "sensor", 0.315, 0.70, 10, idle=7)
     power_up(tmp_path / "sensor.dat", release=False)
-    with pytest.raises(waves.WaveError, match="never released from reset"):
+    with pytest.raises(waves.WaveError, match="released 0 times"):
         bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 10, VDD)
 
 
@@ -303,3 +380,22 @@ def test_idle_control_glitch_is_not_a_conversion_edge(tmp_path):
     result = bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)
     assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
     assert result.controls_outside_gap == 0
+
+
+def test_inputs_are_read_where_phi1e_takes_the_charge(tmp_path):
+    write_conversion(tmp_path, "sensor", 0.315, 0.70, 40)
+    table = waves.read(tmp_path / "sensor.dat")
+
+    # kick vptat by 6 mV between the fall of phi1e and the fall of phi1
+    within = (np.mod(table["time"], PERIOD) > 432e-9) & (np.mod(table["time"], PERIOD) < 445e-9)
+    table["vptat"] = table["vptat"] + 0.006 * within
+    save_waves(tmp_path / "sensor.dat", table)
+
+    result = bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)
+    assert result.ratio == pytest.approx(0.45, abs=1e-12)
+
+    # without phi1e the figure cannot be made
+    del table["phi1e"]
+    save_waves(tmp_path / "sensor.dat", table)
+    with pytest.raises(waves.WaveError, match="phi1e"):
+        bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)

@@ -2,9 +2,10 @@
 
 Usage: python3 -m cistherm.bench sensor|supply [RUN_FOLDER]
 
-The deck writes, for each conversion, a waveform file NAME.dat (columns time, phi1,
-phi2, vptat, vref, vsense, bs, sel, rst, y1, y2, vin1, vcmi, vcmo, vcmp) and NAME.txt with the lines
-'data = N', the decimator's output, and 'done = 1'. The run folder defaults to $SIGNOFF_DIR.
+The sensor deck writes a waveform file sensor.dat (columns time, phi1, phi1e, phi2, vptat,
+vref, vsense, bs, sel, rst, y1, y2, vin1, vcmi, vcmo, vcmp) and sensor.txt with the lines 'data = N',
+the decimator's output, and 'done = 1'. The supply deck writes one waveform file supply.dat for
+both of its conversions, and low.txt and high.txt. The run folder defaults to $SIGNOFF_DIR.
 """
 
 import os
@@ -17,9 +18,12 @@ import numpy as np
 from . import sinc2, waves
 
 SUPPLY_HALF = 0.5
+SENSOR_CYCLES = 200
+SUPPLY_CYCLES = 64
 GUARD = 1e-9
 CLOCK_PERIOD = 1e-6
 SETTLING = ("vptat", "vref", "vcmi", "vcmo", "vcmp")
+COMMON_MODES = ("vcmi", "vcmo", "vcmp")
 SETTLED_CYCLES = 20
 
 
@@ -35,6 +39,9 @@ class Conversion:
     controls_outside_gap: int
     vin1_first_v: float
     settle_mv: dict
+    settle_mu: float
+    move_mv: dict
+    level_v: dict
 
 
 def read_value(text, name, path):
@@ -63,8 +70,8 @@ def read_data(path):
     return int(value)
 
 
-def conversion(wave_path, data_path, cycles, vdd):
-    """Evaluate one conversion of `cycles` cycles."""
+def conversion(wave_path, data_path, cycles, vdd, index=0):
+    """Evaluate one conversion of `cycles` cycles, the index-th of the run."""
     table = waves.read(wave_path)
     time = waves.column(table, "time")
     level = SUPPLY_HALF * vdd
@@ -80,14 +87,15 @@ def conversion(wave_path, data_path, cycles, vdd):
     # within a few ns.
     rst = waves.column(table, "rst")
     released = waves.lasting_crossings(time, rst, level, CLOCK_PERIOD, rising=False)
-    if released.size == 0:
+    if released.size <= index:
         falls = waves.crossings(time, rst, level, rising=False).size
         raise waves.WaveError(
-            f"{wave_path}: the integrators were never released from reset "
-            f"(rst fell {falls} times but never stayed low for {CLOCK_PERIOD * 1e6:g} us)")
+            f"{wave_path}: the integrators were released {released.size} times, not "
+            f"{index + 1} (rst fell {falls} times, and a release keeps it low for "
+            f"{CLOCK_PERIOD * 1e6:g} us)")
 
     # the first counted cycle is the last phi1 before the release
-    before = np.flatnonzero(phi1_rise < released[0])
+    before = np.flatnonzero(phi1_rise < released[index])
     if before.size == 0:
         raise waves.WaveError(f"{wave_path}: no phi1 before the integrators are released")
     first = int(before[-1])
@@ -99,6 +107,13 @@ def conversion(wave_path, data_path, cycles, vdd):
     if ends.size < cycles or last_phi2_end.size == 0:
         raise waves.WaveError(f"{wave_path}: the last cycle is cut off")
 
+    # The sampled charge is frozen when phi1e falls, a few ns before phi1.
+    phi1e_fall = waves.crossings(time, waves.column(table, "phi1e"), level, rising=False)
+    position = np.searchsorted(phi1e_fall, ends) - 1
+    if np.any(position < 0) or np.any(phi1e_fall[np.maximum(position, 0)] < starts):
+        raise waves.WaveError(f"{wave_path}: phi1e does not fall within every counted phi1")
+    taken = phi1e_fall[position]
+
     # applied selections and the bench's own sinc2 of the strobed bits
     strobed = waves.sample(time, waves.column(table, "bs"), starts - GUARD) > level
     own_sel = strobed.astype(int)
@@ -106,23 +121,34 @@ def conversion(wave_path, data_path, cycles, vdd):
     own_data = sinc2.double_sum(own_sel)
     data = read_data(data_path)
 
-    # input ratio at the end of every phi1
-    sense = waves.sample(time, waves.column(table, "vsense"), ends - GUARD)
-    vptat = waves.sample(time, waves.column(table, "vptat"), ends - GUARD) - sense
-    vref = waves.sample(time, waves.column(table, "vref"), ends - GUARD) - sense
+    # input ratio where every phi1 takes its charge
+    sense = waves.sample(time, waves.column(table, "vsense"), taken - GUARD)
+    vptat = waves.sample(time, waves.column(table, "vptat"), taken - GUARD) - sense
+    vref = waves.sample(time, waves.column(table, "vref"), taken - GUARD) - sense
 
     # distance of each input and common mode from its settled value in the first counted cycle
     settle_mv = {}
     for name in SETTLING:
-        values = waves.sample(time, waves.column(table, name), ends - GUARD)
+        values = waves.sample(time, waves.column(table, name), taken - GUARD)
         if name in ("vptat", "vref"):
             values = values - sense
         settled = np.mean(values[-SETTLED_CYCLES:])
         settle_mv[name] = float(abs(values[0] - settled) * 1e3)
+    inputs = vptat / vref
+    settle_mu = float(abs(inputs[0] - np.mean(inputs[-SETTLED_CYCLES:])))
+
+    # level and movement of each common mode at the end of every phase
+    phase_ends = np.sort(np.concatenate([ends, phi2_fall[(phi2_fall > starts[0]) & (
+        phi2_fall <= last_phi2_end[0])]])) - GUARD
+    move_mv, level_v = {}, {}
+    for name in COMMON_MODES:
+        values = waves.sample(time, waves.column(table, name), phase_ends)
+        move_mv[name] = float((values.max() - values.min()) * 1e3)
+        level_v[name] = float(np.mean(values))
 
     # Weight cycle i by N - i, as the sinc2 does, so that a drift of the inputs over the run
     # does not read as a converter error.
-    ratio = float(np.average(vptat / vref, weights=cycles - np.arange(cycles)))
+    ratio = float(np.average(inputs, weights=cycles - np.arange(cycles)))
 
     # residue at the end of the last phi2
     t_end = last_phi2_end[0] - GUARD
@@ -160,6 +186,9 @@ def conversion(wave_path, data_path, cycles, vdd):
         controls_outside_gap=int(np.count_nonzero(phases_on)),
         vin1_first_v=float(vin1.min()),
         settle_mv=settle_mv,
+        settle_mu=settle_mu,
+        move_mv=move_mv,
+        level_v=level_v,
     )
 
 
@@ -181,18 +210,30 @@ def sensor(folder, cycles, vdd):
     report("control_edge_ns", result.control_edge_ns)
     report("controls_in_phase", result.controls_outside_gap)
     report("vin1_first_v", result.vin1_first_v)
+    report_settling([result])
+
+
+def report_settling(results):
+    """Print the settling and common-mode figures, the worst over the given conversions."""
     for name in SETTLING:
-        report(f"settle_{name}_mv", result.settle_mv[name])
+        report(f"settle_{name}_mv", max(result.settle_mv[name] for result in results))
+    report("settle_mu", max(result.settle_mu for result in results))
+    for name in COMMON_MODES:
+        report(f"move_{name}_mv", max(result.move_mv[name] for result in results))
+        report(f"{name}_v", min(result.level_v[name] for result in results))
 
 
 def supply(folder, cycles):
-    low = conversion(os.path.join(folder, "low.dat"), os.path.join(folder, "low.txt"), cycles, 1.08)
-    high = conversion(os.path.join(folder, "high.dat"), os.path.join(folder, "high.txt"), cycles, 1.32)
+    """Evaluate the supply deck's two conversions, at 1.08 V and after a step to 1.32 V."""
+    waves_path = os.path.join(folder, "supply.dat")
+    low = conversion(waves_path, os.path.join(folder, "low.txt"), cycles, 1.08, index=0)
+    high = conversion(waves_path, os.path.join(folder, "high.txt"), cycles, 1.32, index=1)
     report("mu_low_supply", low.mu_residue)
     report("mu_high_supply", high.mu_residue)
     report("shift_c", abs(sinc2.reading_c(high.mu_residue) - sinc2.reading_c(low.mu_residue)))
-    for name in SETTLING:
-        report(f"settle_{name}_mv", max(low.settle_mv[name], high.settle_mv[name]))
+    report("data_mismatch", max(abs(low.data - low.own_data), abs(high.data - high.own_data)))
+    report_settling([low, high])
+    return low, high
 
 
 def run(argv, usage, actions):
@@ -213,11 +254,10 @@ def run(argv, usage, actions):
 
 
 def main(argv):
-    cycles = int(os.environ.get("CISTHERM_CYCLES", "200"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     return run(argv, __doc__, {
-        "sensor": lambda folder: sensor(folder, cycles, vdd),
-        "supply": lambda folder: supply(folder, cycles),
+        "sensor": lambda folder: sensor(folder, SENSOR_CYCLES, vdd),
+        "supply": lambda folder: supply(folder, SUPPLY_CYCLES),
     })
 
 

@@ -25,8 +25,8 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 
 | block | file | function |
 |---|---|---|
-| element | `cells/element.spice` (written by `tools/gen_element.py`) | sensing pair, mirror 1:8, error amplifier, start-up, R3 ladder with 16-tap tree, Vref branch, four PTAT bias outputs |
-| reference | `cells/reference.spice` | vcmi, vcmo and vcmp from one PTAT current |
+| element | `cells/element.spice` | sensing pair, mirror 1:8, error amplifier, start-up, R3 ladder with 16-tap nMOS tree, Vref branch, four PTAT bias outputs |
+| reference | `cells/reference.spice` | vcmi, vcmo and vcmp from one PTAT current, each buffered |
 | ota | `cells/ota.spice` | nMOS-input folded cascode with switched-capacitor CMFB |
 | tgate, gaplatch | `cells/tgate.spice`, `cells/gaplatch.spice` | transmission gate; latch open only while φ1 and φ2 are both low |
 | preamp, comparator | `cells/preamp.spice`, `cells/comparator.spice` | diode-loaded nMOS preamplifier; pMOS-input StrongARM with SR latch |
@@ -120,7 +120,6 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`), in about four hours of CPU; it has not been run through yet |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
-| `python3 tools/gen_element.py` | rewrites `cells/element.spice` from the sizes in the script |
 | `python3 tools/fit_curvature.py RUN/temperature.dat` | fits the reading's curvature constant to a trim-bench sweep at tt and rewrites `python/cistherm/curvature.py` |
 
 `make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`.
