@@ -9,7 +9,7 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 PERIOD = 1e-6
 FIGURES = ["mu", "mu_residue", "ratio", "mu_error", "mu_residue_error", "reading_c", "data",
-           "data_mismatch", "control_edge_ns", "controls_in_phase", "vin1_first_v",
+           "data_mismatch", "control_edge_ns", "controls_in_phase", "vin1_first_v", "vin1_offset_mv",
            "settle_vptat_mv", "settle_vref_mv", "settle_vcmi_mv", "settle_vcmo_mv", "settle_vcmp_mv",
            "settle_mu", "move_vcmi_mv", "vcmi_v", "move_vcmo_mv", "vcmo_v", "move_vcmp_mv", "vcmp_v"]
 
@@ -141,6 +141,21 @@ def test_sensor_figures_of_an_ideal_conversion(tmp_path, capsys):
     # control edges are drawn 30 ns from the nearest phase edge
     assert result.control_edge_ns == pytest.approx(29.0, abs=1.5)
     assert result.controls_outside_gap == 0
+    assert result.vin1_offset_mv == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("dip_third, dip_fourth", [(0.005, 0.012), (0.012, 0.005)])
+def test_input_common_mode_is_read_against_vcmi(tmp_path, dip_third, dip_fourth):
+    columns, data = ideal_conversion(0.315, 0.70, 40)
+    cycle = np.floor(columns["time"] / PERIOD)
+    columns["vin1"] = columns["vin1"] - np.where(cycle == 3, dip_third, 0.0) - np.where(
+        cycle == 4, dip_fourth, 0.0)
+    save_waves(tmp_path / "sensor.dat", columns)
+    (tmp_path / "sensor.txt").write_text(f"data = {data}\ndone = 1\n")
+    result = bench.conversion(tmp_path / "sensor.dat", tmp_path / "sensor.txt", 40, VDD)
+    # cycles 2 to 6 are the first five counted, so the 12 mV dip is the worst
+    assert result.vin1_offset_mv == pytest.approx(12.0, rel=1e-6)
+    assert result.vin1_first_v == pytest.approx(0.638, rel=1e-6)
 
 
 def test_settling_at_the_start_is_measured(tmp_path):

@@ -38,6 +38,7 @@ class Conversion:
     control_edge_ns: float
     controls_outside_gap: int
     vin1_first_v: float
+    vin1_offset_mv: float
     settle_mv: dict
     settle_mu: float
     move_mv: dict
@@ -172,8 +173,9 @@ def conversion(wave_path, data_path, cycles, vdd, index=0):
     phases_on = (waves.sample(time, phi1, control_edges) > level) | (
         waves.sample(time, phi2, control_edges) > level)
 
-    # int1 input common mode over the first five cycles
+    # int1 input common mode over the first five cycles, against vcmi
     vin1 = waves.sample(time, waves.column(table, "vin1"), ends[:5] - GUARD)
+    vcmi = waves.sample(time, waves.column(table, "vcmi"), ends[:5] - GUARD)
 
     return Conversion(
         mu=sinc2.mu_from_data(data, cycles),
@@ -185,6 +187,7 @@ def conversion(wave_path, data_path, cycles, vdd, index=0):
         control_edge_ns=float(distance.min() * 1e9),
         controls_outside_gap=int(np.count_nonzero(phases_on)),
         vin1_first_v=float(vin1.min()),
+        vin1_offset_mv=float(np.max(np.abs(vin1 - vcmi)) * 1e3),
         settle_mv=settle_mv,
         settle_mu=settle_mu,
         move_mv=move_mv,
@@ -210,6 +213,7 @@ def sensor(folder, cycles, vdd):
     report("control_edge_ns", result.control_edge_ns)
     report("controls_in_phase", result.controls_outside_gap)
     report("vin1_first_v", result.vin1_first_v)
+    report("vin1_offset_mv", result.vin1_offset_mv)
     report_settling([result])
 
 
