@@ -24,6 +24,7 @@ Vstart start_unit 0 pwl(0 0 {tstart} 0 {tstart+2n} 1 {tstart+10u} 1 {tstart+10u+
 .model cistherm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cistherm_64.vvp"]
 
 .include benches/conversion.spice
+.save v(vsup)
 
 .control
 set num_threads=1

@@ -31,13 +31,19 @@ With ideal phases and the integrators held in reset, the circuit still needed ab
 
 **Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. The decks keep ngspice's default chgtol and xtrtol = 3.
 
-**Every stop is one diverged Newton step that ngspice cannot back out of (open).** A scratch copy of the sensor deck at chgtol = 1e-12 stops at 1.86 µs at tt, so it served for the search. With ngspice's debug output on, every node was NaN from the failing step on, and the last timepoint took 1,313 iterations, about 100 at each of the thirteen step cuts. ngspice's source (dctran.c and the OSDI loader osdiload.c) shows why a cut does not help: OSDI devices, which are all of the kit's transistors and rppd resistors, are evaluated at the solver's previous iterate with no predicted values, and a rejected step leaves that iterate in place, so each retry starts from the diverged solution. With built-in models, the retry would start from a prediction off the last accepted point. A stop therefore needs only one Newton step that runs away, and the chance of that should grow with the step that enters a sharp event, which fits every looser tolerance stopping sooner. Bisection on the stripped copy (logic, OTAs, adder, comparator and second integrator removed, integrators held in reset) kept the stop until either the first integrator's virtual-ground switches or its input switches were removed, and then it ran 20 µs clean. The sampling capacitors' plates float in every gap with a few femtofarads to ground, so the first iterate of a large step can throw them far. 10 fF on each plate removed the stop in the stripped copy, but in the whole circuit even 20 fF only moved it (to 6.5 µs at chgtol = 1e-12, and to 19.6 µs at slow and −40 °C with the landed tolerances, where the unchanged deck stops at 26.5 µs), so other weakly anchored nodes remain. At slow and −40 °C a 5 ns maximum step moved the stop to 32.5 µs at about ten Newton iterations a point, and xtrtol = 7 with a 5 or 10 ns maximum step stopped within 6 µs. No capacitance was added to the cells for this, because the plates' real parasitics are a few femtofarads.
+**Every stop is one diverged Newton step that ngspice cannot back out of.** A scratch copy of the sensor deck at chgtol = 1e-12 stops at 1.86 µs at tt, so it served for the search. With ngspice's debug output on, every node was NaN from the failing step on, and the last timepoint took 1,313 iterations, about 100 at each of the thirteen step cuts. ngspice's source (dctran.c and the OSDI loader osdiload.c) shows why a cut does not help: OSDI devices, which are all of the kit's transistors and rppd resistors, are evaluated at the solver's previous iterate with no predicted values, and a rejected step leaves that iterate in place, so each retry starts from the diverged solution. With built-in models, the retry would start from a prediction off the last accepted point. A stop therefore needs only one Newton step that runs away, and the chance of that should grow with the step that enters a sharp event, which fits every looser tolerance stopping sooner. Bisection on the stripped copy (logic, OTAs, adder, comparator and second integrator removed, integrators held in reset) kept the stop until either the first integrator's virtual-ground switches or its input switches were removed, and then it ran 20 µs clean. The sampling capacitors' plates float in every gap with a few femtofarads to ground, so the first iterate of a large step can throw them far. 10 fF on each plate removed the stop in the stripped copy, but in the whole circuit even 20 fF only moved it (to 6.5 µs at chgtol = 1e-12, and to 19.6 µs at slow and −40 °C with the landed tolerances, where the unchanged deck stops at 26.5 µs), so other weakly anchored nodes remain. At slow and −40 °C a 5 ns maximum step moved the stop to 32.5 µs at about ten Newton iterations a point, and xtrtol = 7 with a 5 or 10 ns maximum step stopped within 6 µs. No capacitance was added to the cells for this, because the plates' real parasitics are a few femtofarads.
 
 A tighter tolerance did what the capacitance did not. At slow and −40 °C, the same 30 µs cut with xtrtol = 2 ran through in 114,350 Newton iterations, and with xtrtol = 1 in 137,031, where xtrtol = 3 stops at 26.5 µs after 186,142. The smaller steps need about five iterations a point instead of eleven, so the tighter setting is even cheaper at that corner, while at tt it costs 10 % more (74,894 against 67,761 iterations for 20 µs). It is no cure, though. At fast and −40 °C the same deck with xtrtol = 2 stopped at 5.5 µs, where xtrtol = 3 runs to 193.5 µs, so a tighter tolerance moves the stops rather than removing them, and the decks stay at xtrtol = 3.
 
 With the redesigned element, OTA and preamplifier and the later conversion start (commit 0e64abd), the sensor run at slow and −40 °C stopped at 14.1 µs, while the integrators were still held in reset (`signoff sim benches/whole_circuit.toml sensor --corner slow --at temp=-40`, 2026-12-20). A shunt of 10 GΩ from every node to ground (`rshunt`) stopped at the same instant in a 20 µs cut of that deck, and 1 TΩ stopped at 4.1 µs, so a DC path on the floating nodes does not remove the stops either.
 
+The defect was then shown directly, as the review of the corners work records with its measurements ("Whole-circuit transient cost", section "Why the runs stop"). On the slow, −40 °C cut that the installed ngspice-45 stops at 14.116 µs, a build of ngspice-45 from its release source, configured as the installed one, stopped at the same instant with 13 Newton failures. The same build with one change, the last accepted solution restored before each retry, ran the whole 30 µs cut and recovered each of its 4 Newton failures at the first cut. In the unchanged build the failed solve left NaN in 1,629 of the 2,170 entries of the iterate that every retry starts from. The stops are therefore a defect of the simulator, which CI uses as installed, and a circuit change can only make a failed Newton solve rarer. A point that stops in CI stands in the pending list under each of its rows with a reason that starts with 'tool:'.
+
 **The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now. The element itself, after the same ramp, comes within 0.005 of its final μ only after 25 to 45 µs (start-up bench and the element's review), so the whole-circuit benches now hold the logic in reset until 66 µs and start the conversion at 70.2 µs, and print how far each input and common mode still is from its settled value in the first counted cycle. Each run simulates 272 µs instead of 214 µs. The first such run, at slow and 27 °C (commit e44c859), found Vptat and Vref within 0.62 mV of their settled values in the first counted cycle, but vcmi, vcmo and vcmp about 207 mV away, so the common modes do not settle while the logic holds the integrators in reset, however long that lasts. While idle, the reset ties the integrating capacitors' plates to vcmi and vcmo in every φ1, which draws on the reference's 0.5 µA. The later start alone therefore does not close F5, which is still open: the reference needs more drive, or the idle integrators must stop loading it.
+
+**The whole-circuit runs spent a quarter of their CPU waiting for the element (F5, W1).** After a 5 µs supply ramp the element's μ comes within 8·10⁻⁴ of its final value only after 30 µs at −40 °C and 48 to 51 µs at 125 °C, at every corner (a scratch deck of the element alone with its bias loads and 250 fF on each output, the landed cell of commit 160f7f1). The start-up pull-down and then the amplifier's tail slew the mirror gates, which carry Cc and about 12 pF of gate capacitance, so the element cannot settle much sooner without more start-up current. With the clock running, every idle microsecond cost as much CPU as a converting one, about 20 s at tt. The sensor and supply benches therefore stop the bench clock until 5 µs before the conversion, which starts at 55.2 µs, and the idle integrators are reset in the clocked cycles before it. In a scratch deck of the landed circuit, the first 40 µs with the clock stopped took about 15 CPU-seconds against about 800 s with it running. The reference then settles under its switched load in those last idle cycles, which the settling rows judge at the start of the conversion.
+
+**The supply bench needed two power-ups and two 200-cycle runs.** It now powers up once at 1.08 V, converts 64 cycles, steps the supply to 1.32 V in 5 µs, waits 20 µs for the element's loop and the reference, and converts 64 cycles again, with μ of each conversion read with the residue. All bench inputs are scaled by the supply node, so their levels follow the step. The figure code finds the two conversions as the first two lasting releases of rst in one waveform file.
 
 ## Sensing element
 
