@@ -342,3 +342,40 @@ The landed project was read again once the element held its rows at every corner
      - Minor
      - For the layout and model work: the layout fault in the element's own configuration with fails = "lvs", and the model fault aimed at resolution.
      - ``fault_layout`` and ``fault_model_circuit`` in the pending list.
+
+Review of the buffered reference and the new clock generator
+-------------------------------------------------------------
+
+The buffered reference, the clock generator with one RC ladder and the switch drive with a static selection node were read by a reviewer who had no part in them, against the specification, the plan and the netlists, and checked in scratch DC, AC and short transient decks on the schematic. With the element driving the reference at the middle code, the levels were 0.533, 0.464 and 0.588 V (vcmi, vcmo, vcmp) at ff and −40 °C, 0.629, 0.537 and 0.695 V at tt and 27 °C, 0.764, 0.634 and 0.844 V at ss, 1.08 V and 125 °C, and 0.770, 0.625 and 0.852 V at ff and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At ss, 1.08 V and 125 °C, with the element's 0.587 µA in place of the stability bench's ideal 0.5 µA, vcmi is 0.769 V, the OTA's input pair sits 56 mV below saturation and its pMOS cascode 72 mV below, and the first integrator's DC gain is 29.4 dB against 54 dB. The string adds a PTAT drop above the replica's VGS, so vcmi rises about 1.4 mV/K while the fold nodes fall.
+     - Serious
+     - REVIEW_K1
+     - REVIEW_K1_COVER
+   * - K2
+     - At the same point vcmp is 0.844 V, the preamplifier's pair is 66 mV in triode and its gain falls from 3.93 to 2.41, which the clocks bench hides with a fixed 0.7 V.
+     - Minor
+     - REVIEW_K2
+     - REVIEW_K2_COVER
+   * - K3
+     - At a sel change the first integrator's sampling plates take 47 to 58 fC from vcmi. A 70 fC step moved vcmi by 11.4 mV at its peak and 2.7 mV 420 ns later at tt.
+     - Minor
+     - REVIEW_K3
+     - ``sensor_move_vcmi``, read at the end of every phase over the conversion.
+   * - K4
+     - The reference draws 1.91 µW beyond its bias current at tt, against the plan's 0.6 µW share.
+     - Minor
+     - REVIEW_K4
+     - ``power``, which judges the whole IP.
+
+The gaps, early leads and the comparator's decision time held at every corner on the clocks bench with the real switch load (58.9 ns shortest gap at fast, 90.1 ns longest at slow, 11.1 ns shortest lead, 9.8 ns slowest decision). By reading the logic and the netlists, no two switches that must not conduct together can do so, and sel and rst change only while the gap latches are closed. The reference's loop kept 62.9 to 73.1° with the element's current. Not checked: the reference's start-up from zero, the gap timed at each switch's own threshold, the charge injection and feedthrough on x and vptat, and the whole-circuit CPU time.
