@@ -70,9 +70,7 @@ Cl_data19 data19 0 10f
 Cl_done done 0 10f
 Cl_busy busy 0 10f
 
-* ngspice lowers trtol to 1 for XSPICE devices, which multiplies the timepoints.
-* At 7 the run stopped at a phi1 edge, and at 3 it ran past that point.
-.options method=gear reltol=1e-4 xtrtol=3
+.options method=gear reltol=1e-4
 .save i(vsup) v(done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19)
 .save v(xip.xmod.phi1) v(xip.xmod.phi1e) v(xip.xmod.phi2) v(xip.vptat) v(xip.vref) v(xip.bs)
 .save v(xip.xmod.sel) v(xip.xmod.rst)

@@ -25,6 +25,7 @@ Vstart start_unit 0 pwl(0 0 {tstart} 0 {tstart+2n} 1 {tstart+10u} 1 {tstart+10u+
 
 .include benches/conversion.spice
 .save v(vsup)
+.options xtrtol=3
 
 .control
 set num_threads=1
