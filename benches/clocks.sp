@@ -42,10 +42,23 @@ Xfo1 fo1 lq vdd_aux 0 sg13g2_inv_1
 Xfo2 fo2 lq vdd_aux 0 sg13g2_inv_1
 Xfo3 fo3 lq vdd_aux 0 sg13g2_inv_1
 
-* apply +2 mV until 3 us and -2 mV after, through 100 kohm each side
-Vcm cm 0 0.7
-Vinp srcp cm PWL(0 1m 3u 1m 3.01u -1m)
-Vinn srcn cm PWL(0 -1m 3u -1m 3.01u 1m)
+* element at code 8 and the reference, which set the preamplifier's bias and vcmp
+Rel_sense el_sense 0 1
+Rel_t3 vdd_aux el_t3 1k
+Rel_t2 el_t2 0 1k
+Rel_t1 el_t1 0 1k
+Rel_t0 el_t0 0 1k
+Xel vdd_aux 0 el_sense el_t0 el_t1 el_t2 el_t3 el_ptat el_ref el_ib1 el_ib2 el_ib3 el_ib4 el_pg el_pg element
+Cel_ptat el_ptat 0 200f
+Cel_ref el_ref 0 200f
+Vel_ib el_ibs 0 0.5
+Rel_ib1 el_ib1 el_ibs 10k
+Rel_ib2 el_ib2 el_ibs 10k
+Xref vdd_aux 0 el_ib4 vcmi vcmo vcmp vcmo reference
+
+* apply +2 mV until 3 us and -2 mV after around vcmp, through 100 kohm each side
+Vinp srcp vcmp PWL(0 1m 3u 1m 3.01u -1m)
+Vinn srcn vcmp PWL(0 -1m 3u -1m 3.01u 1m)
 Rinp srcp inp 100k
 Rinn srcn inn 100k
 
@@ -53,22 +66,23 @@ Rinn srcn inn 100k
 Cinp inp 0 100f
 Cinn inn 0 100f
 
-* bias the preamplifier from 0.5 uA
-Iib vdd_aux ib 0.5u
-
-Xpre vdd_pre 0 inp inn outp outn ib preamp
+Xpre vdd_pre 0 inp inn outp outn el_ib3 preamp
 Xcmp vdd_cmp 0 outp outn phi2b q qb comparator
+
+.nodeset v(el_pg)={vdd-0.55} v(xel.lift)=0.15 v(xel.nb)=0.27 v(xel.sa)=0.43 v(xel.sb)=0.43 v(xel.na)={vdd-0.5} v(xel.tail)=0.23
 
 .options method=gear reltol=1e-4
 .save v(phi1) v(phi2) v(phi1e) v(phi2e) v(phi2b) v(lq) v(q) v(qb)
 .save v(xcmp.setb) v(xcmp.resetb)
-.save v(vdd_aux) v(outp) v(outn) i(Vclk_sup) i(Vlat_sup) i(Vpre_sup) i(Vcmp_sup)
+.save v(vdd_aux) v(vcmp) v(outp) v(outn) i(Vclk_sup) i(Vlat_sup) i(Vpre_sup) i(Vcmp_sup)
 
 .control
 set num_threads=1
 
 * find the preamplifier bias point
 op
+let vcmp_v = v(vcmp)
+echo "vcmp_v = $&vcmp_v"
 let head = @n.xpre.xmt.nsg13_lv_nmos[vds] - @n.xpre.xmt.nsg13_lv_nmos[vdss]
 let tail_headroom_mv = 1000*head
 echo "tail_headroom_mv = $&tail_headroom_mv"

@@ -2,10 +2,10 @@ stability bench
 
 * ==== section: supply, bias currents and references ====
 Vdd vdd 0 {vdd}
-Iref vdd ibref dc 0.5u
-Ibias1 vdd ib1 dc 0.5u
-Ibias2 vdd ib2 dc 0.5u
-Xref vdd 0 ibref vcmi vcmo vcmp ref_fb reference
+Xref vdd 0 el_ib4 vcmi vcmo vcmp ref_fb reference
+
+* preamplifier on vcmp, the load of el_ib3
+Xpre vdd 0 vcmp vcmp pre_outp pre_outn el_ib3 preamp
 
 * ==== section: clocks held in the integration phase ====
 Vphi1 phi1_src 0 dc 0
@@ -18,7 +18,7 @@ Rphi1b phi1b_src phi1b 1k
 Rphi2b phi2b_src phi2b 1k
 
 * ==== section: integrator 1 ====
-Xota1 vdd 0 in1p in1n out1p out1n vcmo ib1 phi1 phi2 phi1b phi2b cmfb1 ctrl1 ota
+Xota1 vdd 0 in1p in1n out1p out1n vcmo el_ib1 phi1 phi2 phi1b phi2b cmfb1 ctrl1 ota
 
 * differential loop break at the outputs
 Vinj1p fb1p out1p dc 0 ac 1 0
@@ -56,7 +56,7 @@ Vcm1_probe cmfb1 ctrl1 dc 0 ac 0
 Icm1 0 ctrl1 dc 0 ac 0
 
 * ==== section: integrator 2 ====
-Xota2 vdd 0 in2p in2n out2p out2n vcmo ib2 phi1 phi2 phi1b phi2b cmfb2 ctrl2 ota
+Xota2 vdd 0 in2p in2n out2p out2n vcmo el_ib2 phi1 phi2 phi1b phi2b cmfb2 ctrl2 ota
 
 * differential loop break at the outputs
 Vinj2p fb2p out2p dc 0 ac 1 0
@@ -92,6 +92,7 @@ Icm2 0 ctrl2 dc 0 ac 0
 
 * ==== section: sensing element loop ====
 * element at code 8 with its sampling loads
+* Its bias outputs feed the OTAs, the preamplifier and the reference as in the modulator.
 Rel_sense el_sense 0 1
 Rel_t3 vdd el_t3 1k
 Rel_t2 el_t2 0 1k
@@ -103,11 +104,6 @@ Xel vdd 0 el_sense el_t0 el_t1 el_t2 el_t3 el_ptat el_ref el_ib1 el_ib2 el_ib3 e
 Vel_probe el_amp el_pg dc 0 ac 0
 Cel_ptat el_ptat 0 200f
 Cel_ref el_ref 0 200f
-Vel_ib el_ibs 0 0.5
-Rel_ib1 el_ib1 el_ibs 10k
-Rel_ib2 el_ib2 el_ibs 10k
-Rel_ib3 el_ib3 el_ibs 10k
-Rel_ib4 el_ib4 el_ibs 10k
 
 * current injection on the amplifier side of the loop break
 Iel_inj 0 el_amp dc 0 ac 0
@@ -122,7 +118,7 @@ Iref_inj 0 vcmo dc 0 ac 0
 .nodeset v(el_pg)={vdd-0.55} v(xel.lift)=0.15 v(xel.nb)=0.27 v(xel.sa)=0.43 v(xel.sb)=0.43 v(xel.na)={vdd-0.5} v(xel.tail)=0.23
 
 .options method=gear reltol=1e-4
-.save v(vcmi) v(vcmo) v(vcmp) v(ib1) v(ib2)
+.save v(vcmi) v(vcmo) v(vcmp) v(el_ib1) v(el_ib2) v(el_ib4)
 .save v(in1p) v(in1n) v(out1p) v(out1n) v(fb1p) v(fb1n)
 .save v(in2p) v(in2n) v(out2p) v(out2n) v(fb2p) v(fb2n)
 .save v(ctrl1) v(cmfb1) v(xota1.vcmb) v(ctrl2) v(cmfb2) v(xota2.vcmb)

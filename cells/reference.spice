@@ -4,10 +4,12 @@
 * the stability bench opens the loop there.
 
 * level string
-* The string carries ib and its replica current. vcmo's level is the replica
-* diode's VGS plus a PTAT drop, and vcmi sits a PTAT drop above it.
-XR2 ib to vss rppd w=0.5u l=357u b=0
-XR3 to tap vss rppd w=0.5u l=1426u b=0
+* The bottom diode's VGS falls with temperature as the OTA input pair's does, and
+* the PTAT drop on the string follows the OTA tail's own degeneration drop. vcmo is
+* taken at the top and vcmi under R2. The total length is set by vcmo, whose window
+* in the OTA's output stack is only a few mV wide at ss, 1.08 V and 125 C.
+XR2 ib to vss rppd w=0.5u l=31u b=0
+XR3 to tap vss rppd w=0.5u l=1150u b=0
 
 * replica diode and mirror master, 0.55 uA
 XMR tap tap vss vss sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -16,7 +18,7 @@ XMR tap tap vss vss sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40
 * The integrators' reset holds the OTA outputs on vcmo, so vcmo must source the
 * OTAs' common-mode current error, a few hundred nA.
 XMT tail tap vss vss sg13_lv_nmos w=5u l=8u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMA1 da to tail vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMA1 da ib tail vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMA2 go fb tail vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMP1 da da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2 go da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -37,11 +39,11 @@ XPX px px vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 XPI gi px vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vcmi replica and follower, 0.07 and 0.55 uA
-* The replica's source is vcmi's level on the string. At equal current density
+* The replica's source is vcmi's level on the string, under R2. At equal current density
 * the follower copies that level, and no loop is needed, because vcmi carries
 * almost no DC load. The replica is not fed from the amplifier's own mirror,
 * because that closed a second, positive loop through the string.
-XRI gi gi ib vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRI gi gi to vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XFI vdd gi vcmi vss sg13_lv_nmos w=80u l=1u ng=8 as=15.3p ad=15.3p ps=98.7u pd=98.7u
 XSI vcmi tap vss vss sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
