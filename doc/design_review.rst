@@ -360,22 +360,22 @@ The buffered reference, the clock generator with one RC ladder and the switch dr
    * - K1
      - At ss, 1.08 V and 125 °C, with the element's 0.587 µA in place of the stability bench's ideal 0.5 µA, vcmi is 0.769 V, the OTA's input pair sits 56 mV below saturation and its pMOS cascode 72 mV below, and the first integrator's DC gain is 29.4 dB against 54 dB. The string adds a PTAT drop above the replica's VGS, so vcmi rises about 1.4 mV/K while the fold nodes fall.
      - Serious
-     - REVIEW_K1
-     - REVIEW_K1_COVER
+     - The string is short, vcmo is taken at its top and vcmi under R2, so the bottom diode's falling VGS follows the pair's. The gain is now 57.8 dB there (design notes). The stability bench biases the reference and both OTAs from the element's own outputs.
+     - ``ota_gain``, ``ota_gain_hot`` and ``ota_tail_headroom`` on the element's currents.
    * - K2
      - At the same point vcmp is 0.844 V, the preamplifier's pair is 66 mV in triode and its gain falls from 3.93 to 2.41, which the clocks bench hides with a fixed 0.7 V.
      - Minor
-     - REVIEW_K2
-     - REVIEW_K2_COVER
+     - The same change puts vcmp at 0.627 to 0.630 V at 125 °C, and the clocks bench takes the preamplifier's bias from the element and its input common mode from the reference.
+     - ``preamp_pair_headroom`` and ``preamp_pair_headroom_hot`` at the real vcmp.
    * - K3
      - At a sel change the first integrator's sampling plates take 47 to 58 fC from vcmi. A 70 fC step moved vcmi by 11.4 mV at its peak and 2.7 mV 420 ns later at tt.
      - Minor
-     - REVIEW_K3
+     - Open. A 50 fC kick on the present cell at tt leaves 2.05 mV after 420 ns (scratch deck), not checked at slow or fast.
      - ``sensor_move_vcmi``, read at the end of every phase over the conversion.
    * - K4
      - The reference draws 1.91 µW beyond its bias current at tt, against the plan's 0.6 µW share.
      - Minor
-     - REVIEW_K4
+     - Open. The present cell draws 1.83 µW beyond its bias current at tt.
      - ``power``, which judges the whole IP.
 
 The gaps, early leads and the comparator's decision time held at every corner on the clocks bench with the real switch load (58.9 ns shortest gap at fast, 90.1 ns longest at slow, 11.1 ns shortest lead, 9.8 ns slowest decision). By reading the logic and the netlists, no two switches that must not conduct together can do so, and sel and rst change only while the gap latches are closed. The reference's loop kept 62.9 to 73.1° with the element's current. Not checked: the reference's start-up from zero, the gap timed at each switch's own threshold, the charge injection and feedthrough on x and vptat, and the whole-circuit CPU time.

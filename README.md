@@ -18,7 +18,7 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
   +--------------------------+                                   | integrator2  |--y2--+
                                                                  +--------------+      |
   reference: vcmi, vcmo, vcmp                                                          v
-  clk -> clockgen: phi1, phi2, early phases, strobe        adder y1 + y2 -> preamp -> StrongARM -> bs
+  clk -> clockgen: phi1, phi2, early phases, gap           adder y1 + y2 -> preamp -> StrongARM -> bs
   bs -> cistherm_ctrl (SystemVerilog) -> sel, rst_int -> gap latches -> switches
                                       -> data[19:0], done, busy
 ```
@@ -28,9 +28,9 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 | element | `cells/element.spice` | sensing pair, mirror 1:8, error amplifier, start-up, R3 ladder with 16-tap nMOS tree, Vref branch, four PTAT bias outputs |
 | reference | `cells/reference.spice` | vcmi, vcmo and vcmp from one PTAT current, each buffered |
 | ota | `cells/ota.spice` | nMOS-input folded cascode with switched-capacitor CMFB |
-| tgate, gaplatch | `cells/tgate.spice`, `cells/gaplatch.spice` | transmission gate; latch open only while φ1 and φ2 are both low |
-| preamp, comparator | `cells/preamp.spice`, `cells/comparator.spice` | diode-loaded nMOS preamplifier; pMOS-input StrongARM with SR latch |
-| clockgen | `cells/clockgen.spice` | non-overlapping phases, early phases and strobe from the 1 MHz clock |
+| tgate, gaplatch | `cells/tgate.spice`, `cells/gaplatch.spice` | transmission gate; latch open only in the gap, while φ1 and φ2 are both low |
+| preamp, comparator | `cells/preamp.spice`, `cells/comparator.spice` | diode-loaded nMOS preamplifier; pMOS-input StrongARM with SR latch, strobed as φ2 falls |
+| clockgen | `cells/clockgen.spice` | non-overlapping phases, early phases and the gap signal from the 1 MHz clock, through one RC ladder |
 | integrator1, integrator2, modulator, cistherm | `circuit/*.spice` | the levels above the cells |
 | cistherm_ctrl | `rtl/cistherm_ctrl.sv` | conversion control and sinc2 decimator |
 

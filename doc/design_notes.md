@@ -101,13 +101,13 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 ## OTA and reference
 
-**The reference was a resistor string that the modulator pulled off its level (G3).** The string of 0.2 to 0.8 MΩ with 3 pF on each node settled with a time constant of about 9 µs, and in a whole-circuit run it sat about 207 mV off while the idle integrators were held in reset, because the reset holds both OTAs' outputs on vcmo and the OTAs' common-mode current error, −170 to −200 nA at tt, flows into it. Each node is now buffered. vcmo has an amplifier (0.14 µA tail) around an nMOS follower at 0.55 µA, vcmi a replica diode at 0.07 µA driving a follower of equal current density at 0.55 µA, and vcmp a second follower on the same gate at one eighth of that density, about 65 mV above vcmi. The cell adds 15 MOS and about 1.9 µW at tt. In a 60 µs whole-circuit cut at tt with idle integrators (schematic scratch deck), the levels settled to 0.6290, 0.5383 and 0.6957 V and moved by 0.02 to 0.07 mV from one end of φ1 to the next, where the string had sat 207 mV off. Each node settles within 1 mV 3 to 4 µs after the element's own outputs, because the element biases it, so the plan's 20 µs after the ramp is not reached at any corner: the element needs 30 to 51 µs after a 5 µs ramp. The failures met on the way were these:
+**The reference was a resistor string that the modulator pulled off its level (G3).** The string of 0.2 to 0.8 MΩ with 3 pF on each node settled with a time constant of about 9 µs, and in a whole-circuit run it sat about 207 mV off while the idle integrators were held in reset, because the reset holds both OTAs' outputs on vcmo and the OTAs' common-mode current error, −170 to −200 nA at tt, flows into it. Each node is now buffered. vcmo has an amplifier (0.14 µA tail) around an nMOS follower at 0.55 µA, vcmi a replica diode at 0.07 µA driving a follower of equal current density at 0.55 µA, and vcmp a second follower on the same gate at one eighth of that density, about 65 mV above vcmi. The cell adds 15 MOS (16 in all) and about 1.9 µW at tt. In a 60 µs whole-circuit cut at tt with idle integrators (schematic scratch deck), the levels of that first buffered cell settled to 0.6290, 0.5383 and 0.6957 V and moved by 0.02 to 0.07 mV from one end of φ1 to the next, where the string had sat 207 mV off. Each node settles within 1 mV 3 to 4 µs after the element's own outputs, because the element biases it, so the plan's 20 µs after the ramp is not reached at any corner: the element needs 30 to 51 µs after a 5 µs ramp. The failures met on the way were these:
 - Followers fed straight from the string needed gates at 0.95 to 1.0 V at slow, −40 °C and 1.08 V, beyond the compliance of the element's bias output, so an amplifier with a pMOS output drives the follower's gate.
 - A plain unity-gain amplifier had about 70 kΩ of output resistance, which the OTAs' common-mode current would have moved by more than 10 mV, so the follower sits inside the loop.
 - One amplifier for all three followers let vcmo's idle load move vcmi and vcmp too, so vcmi has a replica follower of its own.
 - A replica fed from the amplifier's own mirror closed a positive loop through the string, with 36 to 47° of margin, so the replica has a separate bias mirror.
 
-The stability and offset benches feed the reference an ideal 0.5 µA, while the element gives 0.34 to 0.71 µA over the corners and temperatures. With the element's current at slow and 125 °C a scratch DC deck gives vcmp at 0.85 V, against the clocks bench's fixed 0.7 V, so the preamplifier's pair headroom there is not judged at the level the modulator really has. The string rose the same way.
+**The buffered reference rose with temperature and starved the OTA (review K1, K2).** The first buffered cell kept the string's plan, the replica's VGS plus a PTAT drop for vcmo and a second PTAT drop for vcmi, so vcmi rose about 1.4 mV/K while the OTA's fold nodes fall. The short benches did not see it, because they fed the reference, the OTAs and the preamplifier ideal 0.5 µA sources and the preamplifier a fixed 0.7 V, while the element gives 0.34 to 0.71 µA over the corners and temperatures. With the element's 0.587 µA at ss, 1.08 V and 125 °C, vcmi was 0.769 V, the OTA's input pair sat 56 mV below saturation and the first integrator's DC gain was 29.4 dB, and vcmp at 0.844 V put the preamplifier's pair 66 mV into triode (review scratch decks). The string is now short (R2 31 µm, R3 1150 µm), vcmo is taken at its top and vcmi under R2, so the bottom diode's falling VGS follows the input pair's and the small PTAT drop follows the tail's own degeneration. The levels are now 0.427 to 0.548 V for vcmi and 0.415 to 0.551 V for vcmo over the corners at −40, 27 and 125 °C, lower than the plan's 0.65 and 0.55 V. The length was set by vcmo, whose window in the OTA's output stack is only 0.551 to 0.558 V wide at ss, 1.08 V and 125 °C, where the gain is now 57.8 dB (with R2 at 71 µm and R3 at 1212 µm it was 50.8 dB). The stability, offset and clocks benches now take the reference's, the OTAs' and the preamplifier's bias from the element's own outputs and the preamplifier's input common mode from the real vcmp, so the rows judge the levels that the modulator has. That window of about 7 mV is the thinnest margin left in the OTA. The reference still draws 1.83 µW beyond its bias current at tt, against the plan's 0.6 µW share (review K4, open).
 
 **Duplicate instance names.** The netlist stopped with "device already exists", because SPICE names ignore case and XMNPa met XMNpa. The vcp bias devices were renamed.
 
