@@ -1,0 +1,67 @@
+* cistherm supply bench body
+.param vlogic=1.32
+
+* start the first conversion once the element and the references have settled
+.param tstart=55.2u
+.param treset={tstart-4.2u}
+
+* Stop the clock until the last five idle cycles. The element needs up to 51 us after the
+* ramp to settle, and an idle clocked microsecond costs as much CPU as a converting one.
+.param tclk={tstart-4.7u}
+.param cycles=64
+
+* step the supply after the first conversion, then wait for the element to settle again
+.param tstep={tstart+cycles*1u+3u}
+.param tstart2={tstep+20u}
+.csparam tmid={tstep-0.5u}
+.csparam tstop={tstart2+cycles*1u+1.8u}
+
+* power up from zero on a 5 us ramp, then step up in 5 us
+Vsup vsup 0 pwl(0 0 5u 1.08 {tstep} 1.08 {tstep+5u} 1.32)
+Vstart start_unit 0 pwl(0 0 {tstart} 0 {tstart+2n} 1 {tstart+10u} 1 {tstart+10u+2n} 0 {tstart2} 0 {tstart2+2n} 1)
+
+* logic built for 64 cycles
+.model cistherm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cistherm_64.vvp"]
+
+.include benches/conversion.spice
+.save v(vsup)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* ngspice limits the step to the print step, so that is kept coarse
+tran 100n $&tstop
+
+* waveforms for the figures that need phase edges
+let phi1 = v(xip.xmod.phi1)
+let phi1e = v(xip.xmod.phi1e)
+let phi2 = v(xip.xmod.phi2)
+let vptat = v(xip.vptat)
+let vref = v(xip.vref)
+let vsense = 0*vptat
+let bs = v(xip.bs)
+let sel = v(xip.xmod.sel)
+let rst = v(xip.xmod.rst)
+let y1 = v(xip.xmod.y1p) - v(xip.xmod.y1n)
+let y2 = v(xip.xmod.y2p) - v(xip.xmod.y2n)
+let vin1 = (v(xip.xmod.xint1.inp) + v(xip.xmod.xint1.inn))/2
+let vcmi = v(xip.xmod.vcmi)
+let vcmo = v(xip.xmod.vcmo)
+let vcmp = v(xip.xmod.vcmp)
+wrdata supply.dat phi1 phi1e phi2 vptat vref vsense bs sel rst y1 y2 vin1 vcmi vcmo vcmp
+
+* read the decimator at the end of each conversion, against half the supply of that time
+let vhalf = v(vsup)/2
+let code_vec = (v(data0) gt vhalf)*1 + (v(data1) gt vhalf)*2 + (v(data2) gt vhalf)*4 + (v(data3) gt vhalf)*8 + (v(data4) gt vhalf)*16 + (v(data5) gt vhalf)*32 + (v(data6) gt vhalf)*64 + (v(data7) gt vhalf)*128 + (v(data8) gt vhalf)*256 + (v(data9) gt vhalf)*512 + (v(data10) gt vhalf)*1024 + (v(data11) gt vhalf)*2048 + (v(data12) gt vhalf)*4096 + (v(data13) gt vhalf)*8192 + (v(data14) gt vhalf)*16384 + (v(data15) gt vhalf)*32768 + (v(data16) gt vhalf)*65536 + (v(data17) gt vhalf)*131072 + (v(data18) gt vhalf)*262144 + (v(data19) gt vhalf)*524288
+let done_vec = v(done) gt vhalf
+meas tran data_low find code_vec at=$&tmid
+meas tran done_low find done_vec at=$&tmid
+let last = length(time) - 1
+let data_high = code_vec[last]
+let done_high = done_vec[last]
+echo "data = $&data_low" > low.txt
+echo "done = $&done_low" >> low.txt
+echo "data = $&data_high" > high.txt
+echo "done = $&done_high" >> high.txt
+.endc
