@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor and supply benches are written but do not run in CI yet, because one 200-cycle run costs about an hour of CPU, so their rows stand in ``signoff/pending`` too. A figure that a bench prints and no row judges is not cited here as covering a finding.
+The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor and supply benches and their rows are in ``benches/whole_circuit.toml`` and do not run in CI yet, because one 200-cycle run costs more than its budget and most points stop on the simulator's defect, so their rows stand in ``signoff/pending`` too. A figure that a bench prints and no row judges is not cited here as covering a finding.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - No block made the common-mode levels, and the element's ground had no port. With the adder reset to 0.7 V on both plates, the summing node fell to about 0.57 V at the strobe, below the preamplifier's headroom at ss, −40 °C.
      - Serious
      - The ``reference`` cell makes vcmi, vcmo and vcmp from one PTAT current. The element has the port ``vss_sense``. The adder's input plates are held at vcmo and its summing nodes at vcmp in φ1.
-     - Not covered yet. The sensor bench prints ``vcmi_v``, ``vcmo_v``, ``vcmp_v``, both integrators' output common modes and ``pre_tail_v``, but no row judges them, and the bench is not in CI (``sensor_rows`` in the pending list).
+     - ``sensor_settle_vcmi`` to ``sensor_move_vcmp`` and ``sensor_preamp_tail`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list). The short benches' ``ota_tail_headroom``, ``preamp_tail_headroom`` and ``preamp_pair_headroom`` judge the levels in CI.
    * - DR2
      - The input swap does not cancel the OTA's offset, which moves μ by 0.71·10⁻³ per millivolt.
      - Serious
@@ -26,12 +26,12 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The first decision after a reset sees exactly zero input, so an unresolved comparator could put an unknown into sel and the decimator.
      - Serious
      - sel is forced to 0 in the first counted cycle, the decimator sums the applied sel, and bs is read as ``bs === 1``.
-     - ``tests/test_ctrl.py`` drives bs to x and checks sel. The row on the sensor bench's ``data_mismatch`` and the Icarus reset test of ``logic_reset`` are not built yet (``sensor_rows`` and ``cistherm:spec:logic_reset`` in the pending list).
+     - ``tests/test_ctrl.py`` drives bs to x and checks sel. ``sensor_data`` in ``benches/whole_circuit.toml`` runs outside CI (``sensor_rows`` in the pending list), and the Icarus reset test of ``logic_reset`` is not built yet.
    * - DR4
      - rst_int release and a sel change could reach the switches while a phase is on, leaving a start error of 87.5 mV in y1.
      - Serious
      - sel and rst_int pass through gap latches that are open only while φ1 and φ2 are both low. The reset acts in φ1 of the first counted cycle.
-     - Not covered yet. The sensor bench prints ``control_edge_ns`` and ``controls_in_phase``, and ``tests/test_bench.py`` checks that code on a late control edge and on a power-up glitch, but no row judges the figures and the bench is not in CI (``sensor_rows`` in the pending list).
+     - ``sensor_controls`` and ``sensor_control_edge`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list). ``tests/test_bench.py`` checks that code on a late control edge and on a power-up glitch.
    * - DR5
      - The 25 and 125 °C trim extrapolates curvature to −40 °C, where a quadratic term leaves 4.3 times its mid-span value.
      - Serious
@@ -56,12 +56,12 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - Shorting Ci for reset puts the OTA inputs at 0.55 V, leaving the input pair's tail about 16 mV at ss, −40 °C.
      - Minor
      - The reset ties each Ci plate to its own common mode.
-     - Not covered yet. The sensor bench prints ``vin1_first_v``, the lowest input common mode of the first integrator in the first five cycles, with no row (``sensor_rows`` in the pending list).
+     - ``sensor_vin1``, the first integrator's input common mode against vcmi in the first five cycles, in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list).
    * - DR10
      - No 200-cycle run produced data or done, so the decimator was never checked against the transistor bitstream.
      - Minor
      - The logic has the parameter CYCLES, 200 in the whole-circuit benches.
-     - Not covered yet. The row on the sensor bench's ``data_mismatch`` comes with the bench in CI (``sensor_rows`` in the pending list).
+     - ``sensor_data`` and ``supply_data`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list).
    * - DR11
      - The supply budget assumed that the Vptat and Vref output currents track, but their drains sit 0.4 V apart.
      - Minor
@@ -120,7 +120,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F3
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
-     - Open. Each stop is one Newton step that diverges, which ngspice cannot back out of with the kit's OSDI models, and a tighter xtrtol of 2 let a 30 µs cut pass the slow stop but stopped the fast corner at −40 °C after 5.5 µs. A candidate clock generator with two shared ramps cut a full run at tt to about an hour of CPU, but failed ``function_typical``, so it is not adopted. The measurements and every attempt are in the design notes.
+     - Open, carried by G1 and G2 below. Each stop is one Newton step that diverges, which ngspice cannot back out of with the kit's OSDI models. The measurements and every attempt are in the design notes.
      - ``function_typical`` and ``mu_tracking``, which can run in CI only once a run fits its budget (pending). No row judges the CPU of a run, which the README records by run.
    * - F4
      - Figures that no row judges were cited as covering findings.
@@ -130,8 +130,8 @@ A reviewer who had no part in the first transistor circuit read it and measured 
    * - F5
      - The conversion starts before the reference and the element have settled.
      - Serious
-     - The whole-circuit benches hold the logic in reset until 66 µs and start the conversion at 70.2 µs, after the element (25 to 45 µs) and vcmi (about 60 µs) have settled, and the sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle (``settle_vptat_mv`` to ``settle_vcmp_mv``). Each run grows by 58 µs of simulated time. At slow and 27 °C the common modes were still about 207 mV away at the start, because the idle reset loads the reference, so F5 stays open (design notes).
-     - The settling rows come with the sensor bench in CI (``sensor_rows`` in the pending list).
+     - The reference is buffered, the bench clock is stopped until five cycles before the conversion, and the conversion starts at 55.2 µs, after the element's μ has settled to 8·10⁻⁴ at every corner and temperature (30 to 51 µs in a scratch deck). The sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle.
+     - ``sensor_settle_mu``, ``sensor_settle_vptat`` to ``sensor_settle_vcmp`` and ``supply_settle_mu`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list).
    * - F6
      - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.
      - Minor
@@ -256,12 +256,12 @@ The landed project was read again once the element held its rows at every corner
      - The sensor deck at slow and −40 °C stops at 14.1 µs with "timestep too small", and a build of ngspice-45 that restores the last accepted solution before a retry runs through. In the installed ngspice a failed Newton solve leaves NaN in the iterate that the kit's OSDI devices restart from.
      - Serious
      - A point where the installed ngspice stops stands in the pending list under each of its rows with a reason that starts with 'tool:', and the circuit keeps fewer and cleaner events. No margin is traded for it.
-     - WHOLE_CIRCUIT_G1
+     - The pending list, where ``function_typical``, ``mu_tracking``, ``power`` and ``supply`` give each stopping point with its time and the last time point's Newton iterations, and the stand-in rows at xtrtol 2 in ``benches/whole_circuit.toml``. No diagnostic build of ngspice was run on the present circuit's stops.
    * - G2
      - A whole-circuit run costs 70 to 110 CPU-minutes, so the sensor and supply benches cannot run in CI.
      - Serious
      - Area-scaled groups in the element, an nMOS tap tree, a leaner clock generator and switch drive, a stopped bench clock while the element settles, and a supply bench of one power-up with two 64-cycle conversions read with the residue.
-     - WHOLE_CIRCUIT_G2
+     - Open. The 30 µs cut at tt went from 594 to 347 CPU-seconds and from 700 to 492 points a cycle, with 341 MOS, and a full run still costs 38 CPU-minutes at tt and 125 °C against 25. The README's tables, by run, and ``whole_circuit_cpu`` in the pending list.
    * - G3
      - The common modes came from a resistor string of 0.2 to 0.8 MΩ, which the idle reset pulled about 207 mV off its level.
      - Serious
@@ -275,7 +275,7 @@ The landed project was read again once the element held its rows at every corner
    * - G5
      - The clock generator draws 2.79 µW against 2.0 µW for the clock generator, gap latches and switch drivers together.
      - Minor
-     - WHOLE_CIRCUIT_G5
+     - The clock generator now draws about 1.7 µW at tt with the real switch load, gap latches and switch drive included (clocks bench, scratch run).
      - ``power``, which judges the whole IP, and the clocks bench's power figure in the README.
    * - W1
      - The element settles last, up to 41 µs after a 5 µs ramp at fast and 125 °C, and a start error biases a sinc2 reading by about 2δτ/N.
@@ -291,7 +291,7 @@ The landed project was read again once the element held its rows at every corner
      - The stand-ins and the cause of a stop were not shown.
      - Serious
      - Each 'tool:' item gives the stop time, ngspice's message and the last point's Newton iterations, and names its stand-in or says plainly that the row is not measured there.
-     - WHOLE_CIRCUIT_W3
+     - The pending list's whole-circuit items and the stand-in rows in ``benches/whole_circuit.toml``, run outside CI.
    * - W4
      - The CPU targets did not add up, and rows written without the locked rows' points make runs of their own.
      - Serious

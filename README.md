@@ -47,68 +47,82 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 | done | output | high from the end of a conversion until the next accepted start |
 | data[19:0] | output | double sum of the applied selections, held until the next accepted start |
 
-A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. While idle, the integrators are held in reset, and they are released after φ1 of the first counted cycle, whose selection is forced to V0.
+A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. While idle, the integrators are held in reset, and they are released after φ1 of the first counted cycle, whose selection is forced to V0. The element needs up to 51 µs after a 5 µs supply ramp before its μ is within 8·10⁻⁴ of its final value, so the benches raise start 55.2 µs after the ramp begins and run the clock for five idle cycles before it. The clock may be stopped while the IP is idle.
 
 ## Results
 
-Every figure below comes from the schematic: the sensing element is not drawn yet. The figures are from `signoff sim signoff/cistherm.toml BENCH` of 2026-12-20 on the element as it now stands, and the clean-clone CI runs of a85e038 and 52c827e repeated them (CPU table below). They cover the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), and ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs.
+Every figure below comes from the schematic, because the sensing element is not drawn yet. The short benches' figures are from the clean-clone CI run of e84c766 (CPU table below), which judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0036 | fast, seed 10 |
-| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0075 | fast, seed 10 |
-| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.359 V | slow, seed 6 |
-| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.351 | slow, seed 9 |
-| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.620 | tt, seed 3 |
+| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0031 | tt, seed 4 |
+| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0075 | fast, seed 4 |
+| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.358 V | slow, seed 7 |
+| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.352 | slow, seed 8 |
+| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.620 | tt, seed 1 |
 | mu_mid: μ at the middle code, 25 °C | 0.405 to 0.495 | 0.411 to 0.490 | slow, fast |
-| element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 0.78 °C | slow, seed 9 |
-| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.11 °C | tt, seed 4 |
-| element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 6.8 | fast, seed 8 |
+| element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 0.61 °C | slow, seed 6 |
+| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.08 °C | fast, seed 6 |
+| element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 6.8 | fast, seed 10 |
 | element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.036 °C | slow |
-| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 77.2° | slow |
-| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 79.3° | slow |
-| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 73.4° | slow |
+| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 78.6° | tt |
+| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 80.4° | tt |
+| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.3° | slow |
 | pm_element: the element's regulation loop | ≥ 60° | 78.4° | tt |
-| ota_gain: OTA DC gain | ≥ 54 dB | 60.3 dB | fast |
-| ota_gain_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 54 dB | 62.2 dB | slow at 125 °C |
-| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 172 mV | fast |
-| ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.40 mV | fast |
+| pm_reference: the reference's vcmo buffer loop | ≥ 60° | 63.1° | fast |
+| ota_gain: OTA DC gain | ≥ 54 dB | 67.4 dB | fast |
+| ota_gain_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 54 dB | 57.8 dB | slow at 125 °C |
+| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 49 mV | slow |
+| ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.45 mV | fast |
 | startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner |
 | startup_fast, startup_slow: the same on a 5 µs and a 10 ms ramp | ≤ 100 µs | 40.9 µs, 0 µs | fast, every corner |
 | startup_off: start-up branch current after the ramp | ≤ 2.5 nA | 0.11 nA | fast |
-| clock_gap_min, clock_gap_max: shortest and longest non-overlap gap | 40 to 120 ns | 76.5 to 104.7 ns | fast, slow |
-| clock_early: early phase lead | ≥ 5 ns | 14.7 ns | fast |
+| clock_gap_min, clock_gap_max: shortest and longest non-overlap gap, with the real switch load | 40 to 120 ns | 58.9 to 90.1 ns | fast, slow |
+| clock_early: early phase lead | ≥ 5 ns | 11.1 ns | fast |
 | comparator_ok, latch_ok: comparator and gap latch checks | 1 | 1 | every corner |
-| comparator_decision: strobe to decision | ≤ 40 ns | 9.9 ns | slow |
-| preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT | ≥ 0 mV | 239 mV, 152 mV | slow |
-| preamp_pair_headroom_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 56 mV | slow at 125 °C |
+| comparator_decision: fall of φ2 to decision | ≤ 40 ns | 16.3 ns | slow |
+| preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT at the real vcmp | ≥ 0 mV | 83 mV, 338 mV | slow |
+| preamp_pair_headroom_hot: the pair at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 110 mV | slow at 125 °C |
 
-The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4713 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
+The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4512 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
 
 ### Whole-circuit runs outside CI
 
-One 200-cycle sensor run costs about two hours of CPU, so CI does not run the sensor and supply benches yet, and their rows stand in `signoff/pending`. The runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, one ngspice thread each, several runs sharing the machine. They ran on the sensing element as it stood before its redesign of the same day (diode-connected pair, 0.25 µA core, M6 at 10u/1u).
+The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt, 1.2 V | mu_error 0.0022, 17.7 µW | mu_error 0.0028, 22.6 µW | mu_error 0.0041, 30.2 µW |
-| slow, ss, 1.08 V | stopped at 26.5 µs, "timestep too small" | stopped at 116.6 µs, "timestep too small" | mu_error 0.0030, 23.9 µW |
-| fast, ff, 1.32 V | stopped at 193.5 µs, "timestep too small" | mu_error 0.0033, 28.5 µW | mu_error 0.0044, 37.7 µW |
+| tt, 1.2 V | stopped at 62.5 µs (1,212) | stopped at 118.5 µs (1,022) | mu_error 5.2·10⁻⁵, 38.4 µW, 38 CPU-min |
+| slow, ss, 1.08 V | stopped at 53.6 µs (1,212) | stopped at 111.5 µs (1,023) | mu_error 2.4·10⁻⁴, 30.5 µW, 37 CPU-min |
+| fast, ff, 1.32 V | stopped at 59.5 µs (1,021) | stopped at 72.5 µs (1,212) | mu_error 3.3·10⁻⁴, 48.8 µW, 39 CPU-min |
 
-mu_error is \|μ − Vptat/Vref\| of the converter's own inputs (limit 0.015 for function_typical and mu_tracking), and the power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C). Every run that went through gave data equal to the bench's own sinc2 of the strobed bits and no control edge inside a phase. The three stops fall at the same instants, to 0.1 µs, as in the runs made for the review of the first landed circuit, so they are deterministic. Each is one Newton step that diverged, which ngspice cannot back out of with the kit's OSDI models, as the design notes explain. In every run the first integrator's input common mode started between 0.16 and 0.35 V. At tt and 27 °C it reached 0.60 V only after 80 µs, because the reference was still settling when the conversion began (see the design notes). At tt and 27 °C the residue-corrected μ was 0.45196 against a weighted input ratio of 0.45482.
-
-With the redesigned element, the runs below are `signoff sim benches/whole_circuit.toml sensor` of 2026-12-20 on the schematic, in clones of the commits named, several sharing the machine. The later ones start the conversion at 70.2 µs and simulate 272 µs.
-
-| corner | commit | result | CPU |
+| bench | tt | slow | fast |
 |---|---|---|---|
-| tt, 27 °C, conversion from 12.2 µs | e4fcc61 (before the OTA's gain and the preamplifier were resized) | mu_error 0.0019, 26.9 µW, data equal to the bench's own sinc2, no control edge inside a phase | about 95 min of wall time, not logged as CPU |
-| slow, −40 °C | 0e64abd | stopped at 14.1 µs, "timestep too small", with the integrators still in reset | about 5 min |
-| fast, −40 °C | 0e64abd | stopped at 206.5 µs, "timestep too small" | about 88 min |
-| slow, 27 °C | e44c859 | mu_error 0.0017, 21.9 µW at 1.08 V, data equal to the bench's own sinc2, no control edge inside a phase; vptat and vref within 0.62 mV of their settled values in the first counted cycle, but vcmi, vcmo and vcmp about 207 mV away | about 107 min |
-| tt, 27 °C | fa593fa | mu_error 0.0024, 27.4 µW, data equal to the bench's own sinc2, no control edge inside a phase; settling in the first counted cycle, by hand with the figure code of 30fcedb: vptat 0.80 mV, vref 0.87 mV, common modes about 215 mV | about 113 min |
+| supply, 27 °C | shift 0.086 °C (μ 0.449851 at 1.08 V, 0.449980 at 1.32 V), 31 CPU-min | stopped at 50.5 µs, "trouble with node vdd" (1,010) | stopped at 156.5 µs |
+| sensor stand-in at xtrtol 2 | ran through at −40 °C (mu_error 8.1·10⁻⁴, 22.0 µW, 45 CPU-min) and 27 °C (mu_error 6.7·10⁻⁴, 28.3 µW, 44 CPU-min) | stopped at 51.6 µs (−40 °C) and 84.5 µs (27 °C) | stopped at 56.5 µs (−40 °C) and 71.5 µs (27 °C) |
+| supply stand-in at xtrtol 2 | not run, the supply bench ran through | stopped at 84.5 µs | stopped at 67.5 µs |
 
-The supply bench has not been run through, and the model, agree, logic and flow rows have no bench yet. All of these stand in `signoff/pending`.
+mu_error is \|μ − Vptat/Vref\| of the converter's own inputs, weighted like the sinc2 output and read where φ1e takes the charge (limit 0.015 for function_typical and mu_tracking). The power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C, where only the stand-in went through), and the number in brackets after a stop is the Newton iterations of the last time point. At the three points that ran through, the decimator's data equalled the bench's own sinc2 of the strobed bits, no control edge fell inside a phase, and the preamplifier's tail kept 0.15 to 0.20 V. Several project rows on these runs are missed, which the design notes describe:
+- every sel and rst edge comes 0.23 to 0.55 ns after a phase's mid-rail fall, against the 5 ns of `sensor_control_edge`;
+- the first integrator's input common mode sits 0.31 to 0.53 V above vcmi at the end of φ1 in the first five cycles, against the 20 mV of `sensor_vin1`;
+- vcmi and vcmo move by 20 to 51 mV and 65 to 76 mV over a conversion, against the 5 mV of the movement rows, and vcmi is still 19 to 48 mV from its settled value at the start;
+- at fast and 125 °C, μ of the element's outputs in the first counted cycle is 1.05·10⁻³ from its settled value, against the 8·10⁻⁴ of `sensor_settle_mu`.
 
+At tt and 27 °C the stand-in at xtrtol 2 meets function_typical's limit (mu_error 6.7·10⁻⁴) and power's (28.3 µW), so the main function converts at the typical corner on the schematic, but not in CI and not on the sensor bench itself.
+
+### What a whole-circuit run costs
+
+Each change was measured on the same 30 µs cut of the sensor deck (clock from 0.5 µs, conversion from 10.2 µs), at tt and at slow (ss, 1.08 V, −40 °C), one ngspice thread, schematic, on 2026-12-20 and 21 with other runs sharing the machine, so CPU seconds vary by 10 to 30 % between equal runs. The MOS count is flattened, standard cells included. "Points a cycle" counts accepted timepoints from 10 to 30 µs.
+
+| change (commit) | MOS | rppd | tt: CPU s, Newton iterations, accepted / rejected points, points a cycle | slow: result |
+|---|---:|---:|---|---|
+| landed circuit (160f7f1) | 483 | 67 | 594 s, 103,994, 19,369 / 8,585, about 700 | stopped at 13.0 µs, 215 s |
+| hand-written element, area-scaled groups, nMOS tap tree (b820ebb) | 395 | 69 | 522 s, 104,261, 19,403 / 8,574, 704 | stopped at 25.1 µs, 425 s |
+| buffered reference (074d835) | 410 | 67 | stopped at 14.5 µs, 231 s | stopped at 18.1 µs, 287 s |
+| clock generator and switch drive alone, on 160f7f1 | 414 | | 327 s, 71,385, 13,428 / 5,727, 500 | stopped at 10.6 µs, 128 s |
+| all three (c786566) | 341 | 62 | 347 s, 71,012, 13,279 / 5,668, 492 | stopped at 5.6 µs, 41 s |
+
+The element holds 79 MOS and 33 rppd (R1, R0, R2 and R3's fixed part in 5, 5, 4 and 3 pieces, the 16 tap steps as single units), the reference 16 MOS, the clock generator 36, each gap latch 10 and the first integrator's switches 25 plus its OTA. The cost of the sensor and supply benches also fell because the bench clock is stopped until five cycles before the conversion. The first 40 µs of a run with the clock stopped took about 15 CPU-seconds, against about 800 with it running (scratch decks of the landed circuit).
 
 ## Tools and commands
 
@@ -116,34 +130,30 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`), in about two hours of CPU |
-| `make supply` | the same at 1.08 and 1.32 V, printing the shift of the untrimmed reading (`shift_c`), in about four hours of CPU; it has not been run through yet |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); on the present circuit it stops with "timestep too small" at 118.5 µs after about 13 CPU-minutes |
+| `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner, in about SUPPLYCPU CPU-minutes |
+| `make crossed` | the short benches with the passives against the transistors, outside CI |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
 | `python3 tools/fit_curvature.py RUN/temperature.dat` | fits the reading's curvature constant to a trim-bench sweep at tt and rewrites `python/cistherm/curvature.py` |
 
-`make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`.
+`make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`, or `signoff sim benches/whole_circuit.toml BENCH --corner tt --at temp=27` for the whole-circuit benches sensor, supply and their stand-ins at xtrtol 2 (sensor_xtrtol2, supply_xtrtol2).
 
 ## CPU time
 
 | run | CPU | wall, 8 cores |
 |---|---|---|
-| `signoff run signoff/cistherm.toml`, 2026-12-19 | 32 min | 5 min 9 s |
-| `.ci/run` in a clean clone, 2026-12-19 | 35 min | 5 min 27 s |
-| `.ci/run` in a clean clone, 2026-12-20 | 34 min | 5 min 19 s |
-| `.ci/run` in a clean clone of 5670afb, 2026-12-20 | 32 min | 5 min 4 s |
-| `.ci/run` in a clean clone of b85c606, 2026-12-20 | 30 min | 4 min 34 s |
-| `.ci/run` in a clean clone of c268a8b, 2026-12-20 | 30 min | 4 min 31 s |
-| `.ci/run` in a clean clone of 21d55cb, 2026-12-20, with scratch simulations sharing the machine | 26 min | 7 min 12 s |
 | `.ci/run` in a clean clone of a85e038, 2026-12-20 | 28 min | 4 min 50 s |
-| one 200-cycle sensor run (tt at −40, 27 and 125 °C, slow at 125 °C, fast at 27 and 125 °C), `signoff sim` of 2026-12-20, six to eight runs sharing the machine | 76 to 85 min each | about 95 to 105 min |
-| one sensor run with the redesigned element and the conversion from 70.2 µs (tt and slow at 27 °C through, fast at −40 °C to its stop at 206.5 µs), `signoff sim` of 2026-12-20, three to five runs sharing the machine | 88 to 113 min each | about 95 to 116 min |
-| `.ci/run` in a clean clone of 858deae, 2026-12-20, with three whole-circuit runs sharing the machine | 31 min | 6 min 21 s |
-| `.ci/run` in a clean clone of 52c827e, 2026-12-20 | 31 min | 5 min 17 s |
+| one sensor run with the element of 2026-12-20 and the conversion from 70.2 µs (tt and slow at 27 °C through, fast at −40 °C to its stop at 206.5 µs), `signoff sim` of 2026-12-20, three to five runs sharing the machine | 88 to 113 min each | about 95 to 116 min |
 | `.ci/run` in a clean clone of 3844ed7, 2026-12-20 | 29 min | 4 min 44 s |
+| `.ci/run` in a clean clone of e84c766, 2026-12-21, with up to eighteen whole-circuit runs sharing the machine | 21 min | 18 min 5 s |
+| one 200-cycle sensor run on 985f156 (tt, slow and fast at 125 °C through), `signoff sim benches/whole_circuit.toml sensor` of 2026-12-21, up to eighteen runs sharing the machine | 38, 37 and 39 min | about 44 min |
+| one supply run on 985f156 at tt (two 64-cycle conversions), the same day | 31 min | 32 min 28 s |
 
-A 200-cycle run must take 20 minutes or less of CPU on one core at every corner, and the whole of CI 60 minutes or less on 8 cores. The sensor run misses its budget more than four times over, so the sensor and supply benches stay out of CI. The design notes give where the time goes and what was tried.
+A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). A sensor run now takes 37 to 39 CPU-minutes where it runs through, and six of the nine sensor points and two of the three supply points stop, so the whole-circuit benches stay out of CI. The design notes give where the time goes and what was tried.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. Every row of the short benches is met at the three corners and over the mismatch seeds, including the element's own rows and the two crossed-corner rows at ss and 125 °C. Outside CI, `make crossed` runs the short benches with the passives against the transistors, where the element residual misses at ss with best-case resistors (1.14 °C, design notes). The whole-circuit run must become about four times cheaper and run through at every corner before CI can judge function_typical, mu_tracking, power and supply. The design notes describe the scratch runs so far, including a candidate clock generator that failed the function and a tighter xtrtol that moved the stops without removing them. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. Every row of the short benches is met at the three corners and over the mismatch seeds, including the element's own rows and the two crossed-corner rows at ss and 125 °C. Outside CI, `make crossed` runs the short benches with the passives against the transistors. There the element residual misses at ss with best-case resistors (1.06 °C), and so does the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors (50.2 dB against 54 dB), both listed as `crossed_passives`.
+
+The whole-circuit benches convert correctly where ngspice runs through, but a run still costs about 38 CPU-minutes against 25, most points stop on the simulator's defect, and several of their own rows are missed (above). They stay out of CI until both are solved, and function_typical, mu_tracking, power and supply stand in the pending list with what was measured. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.

@@ -27,7 +27,7 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 - On that variant with chgtol = 3e-14 (see below), an nMOS-only tap tree, 30 transistors fewer, cut the run by 3 %.
 - On the same deck, taking sel from bs through a resistor without the logic, or holding the comparator's strobe low, changed the cost by 2 % or less, so neither XSPICE nor the comparator's decisions cost much time.
 
-With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator. Four attempts at the budget are recorded so far: the deck's tolerances (xtrtol, trap, reltol, chgtol and a maximum step), the variant clock generator above, the nMOS-only tap tree, and the two-ramp clock generator in the section on the clock generator. The best full runs, 60 to 64 CPU-minutes at tt with the two-ramp cell, failed the function, so the landed design's 76 to 85 CPU-minutes stand. The redesigned element adds 27 transistors, and the later conversion start adds 58 µs to every run, so a run at fast and −40 °C now took about 88 CPU-minutes to reach 206.5 µs of its 272 µs (commit 0e64abd).
+With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator. Four attempts at the budget are recorded so far: the deck's tolerances (xtrtol, trap, reltol, chgtol and a maximum step), the variant clock generator above, the nMOS-only tap tree, and the two-ramp clock generator in the section on the clock generator. The best full runs, 60 to 64 CPU-minutes at tt with the two-ramp cell, failed the function, so the landed design's 76 to 85 CPU-minutes stand. The redesigned element adds 27 transistors, and the later conversion start adds 58 µs to every run, so a run at fast and −40 °C now took about 88 CPU-minutes to reach 206.5 µs of its 272 µs (commit 0e64abd). The fifth attempt is the leaner circuit of the notes below (hand-written element, buffered reference, one-ladder clock generator and static selection node, 341 MOS) with the bench clock stopped until five cycles before the conversion: a full 200-cycle run at 125 °C took 38, 37 and 39 CPU-minutes at tt, slow and fast, and the supply bench 31 at tt (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 985f156, up to eighteen runs sharing the machine), about a third less than before and still over the budget of 25.
 
 **Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. The decks keep ngspice's default chgtol and xtrtol = 3.
 
@@ -40,6 +40,15 @@ With the redesigned element, OTA and preamplifier and the later conversion start
 The defect was then shown directly, as the review of the corners work records with its measurements ("Whole-circuit transient cost", section "Why the runs stop"). On the slow, −40 °C cut that the installed ngspice-45 stops at 14.116 µs, a build of ngspice-45 from its release source, configured as the installed one, stopped at the same instant with 13 Newton failures. The same build with one change, the last accepted solution restored before each retry, ran the whole 30 µs cut and recovered each of its 4 Newton failures at the first cut. In the unchanged build the failed solve left NaN in 1,629 of the 2,170 entries of the iterate that every retry starts from. The stops are therefore a defect of the simulator, which CI uses as installed, and a circuit change can only make a failed Newton solve rarer. A point that stops in CI stands in the pending list under each of its rows with a reason that starts with 'tool:'.
 
 **The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now. The element itself, after the same ramp, comes within 0.005 of its final μ only after 25 to 45 µs (start-up bench and the element's review), so the whole-circuit benches now hold the logic in reset until 66 µs and start the conversion at 70.2 µs, and print how far each input and common mode still is from its settled value in the first counted cycle. Each run simulates 272 µs instead of 214 µs. The first such run, at slow and 27 °C (commit e44c859), found Vptat and Vref within 0.62 mV of their settled values in the first counted cycle, but vcmi, vcmo and vcmp about 207 mV away, so the common modes do not settle while the logic holds the integrators in reset, however long that lasts. While idle, the reset ties the integrating capacitors' plates to vcmi and vcmo in every φ1, which draws on the reference's 0.5 µA. The later start alone therefore does not close F5, which is still open: the reference needs more drive, or the idle integrators must stop loading it.
+
+**The leaner whole circuit stops at most points (open, simulator).** On commit 985f156 the sensor bench stopped with "timestep too small" at six of its nine points and the supply bench at two of three (`signoff sim benches/whole_circuit.toml BENCH --corner CORNER`, 2026-12-21, schematic): tt at −40 °C (62.5 µs) and 27 °C (118.5 µs), slow at −40 °C (53.6 µs) and 27 °C (111.5 µs), fast at −40 °C (59.5 µs) and 27 °C (72.5 µs), and the supply bench at slow (50.5 µs, "trouble with node vdd") and fast (156.5 µs). The last time point took 1,010 to 1,212 Newton iterations in each rerun with `rusage`, ten to twelve step cuts of about 100 iterations, the pattern of the NaN restart above. Most stops fall on a rising clock edge (x.5 µs), a few µs after the clock starts or during the conversion. The circuit before these changes (160f7f1) stopped at slow and at fast at −40 °C and ran through at tt and at slow at 27 °C, the four points run on it. Which of the three changes makes the failed Newton solves more frequent was not settled: on the 30 µs cut, the element alone and the clock generator alone ran through at tt, while the buffered reference alone stopped at 14.5 µs and all three together ran through (table in the README). A plain pulse source for the bench clock, in place of the source scaled by the supply node, stopped the tt, −40 °C run sooner (53.5 µs against 62.5 µs). The same decks at xtrtol = 2, which stand in where a point stops, ran through at tt at −40 and 27 °C (mu_error 8.1·10⁻⁴ and 6.7·10⁻⁴, 45 and 44 CPU-minutes) and stopped at slow at −40 and 27 °C (51.6 and 84.5 µs), at fast at −40 and 27 °C (56.5 and 71.5 µs), and on the supply bench at slow and fast (84.5 and 67.5 µs). The first attempt at that stand-in set xtrtol a second time after the included deck's own setting, which ngspice ignored, so the stand-ins stopped at exactly the same instants with the same number of timepoints. Every deck now sets xtrtol once, in its top file.
+
+**The whole circuit converts, but misses several of its own rows (open).** At the three points that ran through on commit 985f156 (tt, slow and fast at 125 °C) mu_error was 0.5 to 3.3·10⁻⁴ and the data equalled the bench's own sinc2, but these project rows of `benches/whole_circuit.toml` were missed. None of them was traced further.
+- Every sel and rst edge comes 0.23 to 0.55 ns after a phase's mid-rail fall (row 5 ns). The shared gap signal nor(φ1, φ2) opens both gap latches as soon as a phase crosses mid-rail, so a control follows a phase's fall by one gate delay. No control edge fell while a phase was above mid-rail.
+- The first integrator's input common mode at the end of φ1 sits 0.31 to 0.53 V above vcmi in the first five counted cycles (row 20 mV). In φ1 the OTA's inputs float on Ci, so they follow the output common mode, and the waveforms of the stopped tt, 27 °C run of commit 56377ef showed them near 1.0 V within a few cycles of the release. The OTA then works with its input pair far from the level the stability bench sets.
+- vcmi and vcmo move by 20 to 51 mV and 65 to 76 mV over a conversion (rows 5 mV), and vcmi is still 19 to 48 mV off at the start. vcmi's follower can only source current, and a sel change draws 47 to 58 fC from it (review K3). vcmo carries both OTAs' CMFB refresh.
+- At fast and 125 °C, μ of the element's outputs in the first counted cycle is 1.05·10⁻³ from its settled value (row 8·10⁻⁴), so the conversion there starts before the element has settled in the whole circuit, although the element alone settled by 48.7 µs.
+- The whole IP draws 38.4 µW at tt and 125 °C and 48.8 µW at fast and 125 °C, against the plan's estimate of about 35 µW at 125 °C. The power row at tt and 27 °C has no value, because that run stops.
 
 **The whole-circuit runs spent a quarter of their CPU waiting for the element (F5, W1).** After a 5 µs supply ramp the element's μ comes within 8·10⁻⁴ of its final value only after 30 µs at −40 °C and 48 to 51 µs at 125 °C, at every corner (a scratch deck of the element alone with its bias loads and 250 fF on each output, the landed cell of commit 160f7f1). The start-up pull-down and then the amplifier's tail slew the mirror gates, which carry Cc and about 12 pF of gate capacitance, so the element cannot settle much sooner without more start-up current. With the clock running, every idle microsecond cost as much CPU as a converting one, about 20 s at tt. The sensor and supply benches therefore stop the bench clock until 5 µs before the conversion, which starts at 55.2 µs, and the idle integrators are reset in the clocked cycles before it. In a scratch deck of the landed circuit, the first 40 µs with the clock stopped took about 15 CPU-seconds against about 800 s with it running. The reference then settles under its switched load in those last idle cycles, which the settling rows judge at the start of the conversion.
 
@@ -98,6 +107,8 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | clocks | preamplifier input pair 84 mV out of saturation, gain 1.78; mended (see the preamplifier note) | every row met | every row met | every row met |
 
 The element's current follows the resistors' corner, so with best-case resistors at ss the sensing pair and M6 run at about 10 % more current, which bends the reading differently from tt at −40 °C.
+
+**The crossed corners on the leaner circuit.** `make crossed` was run again on commit 8aceec3 (2026-12-21, schematic, nominal devices), with the short benches now biased from the element's own currents, and the benches that the target skips after a miss were run by hand. Every figure held at fast_rworst. At slow_rbest the element residual is 1.06 °C (against 1.14 °C before the hand-written element), and the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors and capacitors, a double crossing that the row ota_gain_hot reaches in this configuration, is 50.2 dB against 54 dB. The reference's vcmo window at ss and 125 °C is only about 7 mV wide, and best-case resistors move it. Both stand in the pending list as crossed_passives.
 
 ## OTA and reference
 
