@@ -51,7 +51,7 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-Every figure below comes from the schematic, because the sensing element is not drawn yet. The short benches' figures are from the clean-clone CI run of e84c766 (CPU table below), which judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
+Every figure below comes from the schematic, because the sensing element is not drawn yet. The short benches' figures are from the clean-clone CI run of e84c766, which the run of f55194f repeated (CPU table below), which judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -149,6 +149,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | `.ci/run` in a clean clone of e84c766, 2026-12-21, with up to eighteen whole-circuit runs sharing the machine | 21 min | 18 min 5 s |
 | one 200-cycle sensor run on 985f156 (tt, slow and fast at 125 °C through), `signoff sim benches/whole_circuit.toml sensor` of 2026-12-21, up to eighteen runs sharing the machine | 38, 37 and 39 min | about 44 min |
 | one supply run on 985f156 at tt (two 64-cycle conversions), the same day | 31 min | 32 min 28 s |
+| `.ci/run` in a clean clone of f55194f, 2026-12-21 | 20 min | 4 min 1 s |
 
 A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). A sensor run now takes 37 to 39 CPU-minutes where it runs through, and six of the nine sensor points and two of the three supply points stop, so the whole-circuit benches stay out of CI. The design notes give where the time goes and what was tried.
 

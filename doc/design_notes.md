@@ -39,7 +39,7 @@ With the redesigned element, OTA and preamplifier and the later conversion start
 
 The defect was then shown directly, as the review of the corners work records with its measurements ("Whole-circuit transient cost", section "Why the runs stop"). On the slow, −40 °C cut that the installed ngspice-45 stops at 14.116 µs, a build of ngspice-45 from its release source, configured as the installed one, stopped at the same instant with 13 Newton failures. The same build with one change, the last accepted solution restored before each retry, ran the whole 30 µs cut and recovered each of its 4 Newton failures at the first cut. In the unchanged build the failed solve left NaN in 1,629 of the 2,170 entries of the iterate that every retry starts from. The stops are therefore a defect of the simulator, which CI uses as installed, and a circuit change can only make a failed Newton solve rarer. A point that stops in CI stands in the pending list under each of its rows with a reason that starts with 'tool:'.
 
-**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now. The element itself, after the same ramp, comes within 0.005 of its final μ only after 25 to 45 µs (start-up bench and the element's review), so the whole-circuit benches now hold the logic in reset until 66 µs and start the conversion at 70.2 µs, and print how far each input and common mode still is from its settled value in the first counted cycle. Each run simulates 272 µs instead of 214 µs. The first such run, at slow and 27 °C (commit e44c859), found Vptat and Vref within 0.62 mV of their settled values in the first counted cycle, but vcmi, vcmo and vcmp about 207 mV away, so the common modes do not settle while the logic holds the integrators in reset, however long that lasts. While idle, the reset ties the integrating capacitors' plates to vcmi and vcmo in every φ1, which draws on the reference's 0.5 µA. The later start alone therefore does not close F5, which is still open: the reference needs more drive, or the idle integrators must stop loading it.
+**The conversion starts before the common-mode references have settled (open).** In the full sensor run at tt and 27 °C (`signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27`, the command of `make sim`, 2026-12-20), the first integrator's input common mode sat at 0.34 V when the integrators were released at 13 µs and reached 0.56 V only at 40 µs and 0.60 V at 80 µs. The reference block charges its three 3 pF decoupling capacitors from one 0.5 µA bias current, so vcmi follows that slow charge rather than its working value during the first quarter of the conversion. The run's mu_error was still within the function_typical limit, but the input pair's headroom in the first cycles is well below that at the working point. A scratch deck of the element and the reference alone, with the sensor bench's 5 µs supply ramp, puts numbers on it. At 13 µs vcmi is still 231 mV below its final value at tt and 236 mV at slow and −40 °C, it settles with a time constant of about 9 µs, and it is within 1 mV only after about 60 µs. With 1 pF in place of each 3 pF capacitor the error at 13 µs is 31 mV at tt and 16 mV at slow, and with 0.5 pF it is 0.7 mV at tt and +12 mV at slow, where the lighter node overshoots. At fast and 125 °C the element itself is late, with Vptat still 103 mV low at 13 µs and 3.3 mV low at 20 µs, so a later start is needed as well as a faster reference. In the whole circuit the capacitors' size mattered much less, in 40 µs scratch runs at tt: with 1 pF vcmi was 0.390 V at 13 µs against 0.345 V with 3 pF (the element and reference alone reach 0.573 V with 1 pF), and it swung by 50 mV peak to peak from 30 to 40 µs against 44 mV with 3 pF, where part of the 44 mV is the remaining drift. The modulator therefore loads the reference while the integrators are held in reset, and the ripple points to charge kicks from the switched capacitors, which were not traced further. The reference needs a lower output impedance, not only less capacitance. It is left at 3 pF for now. The element itself, after the same ramp, comes within 0.005 of its final μ only after 25 to 45 µs (start-up bench and the element's review), so the whole-circuit benches now hold the logic in reset until 66 µs and start the conversion at 70.2 µs, and print how far each input and common mode still is from its settled value in the first counted cycle. Each run simulates 272 µs instead of 214 µs. The first such run, at slow and 27 °C (commit e44c859), found Vptat and Vref within 0.62 mV of their settled values in the first counted cycle, but vcmi, vcmo and vcmp about 207 mV away, so the common modes do not settle while the logic holds the integrators in reset, however long that lasts. While idle, the reset ties the integrating capacitors' plates to vcmi and vcmo in every φ1, which draws on the reference's 0.5 µA. The later start alone therefore does not close F5, which is still open: the reference needs more drive, or the idle integrators must stop loading it. The reference is now buffered and the conversion starts at 55.2 µs after a stopped bench clock, as the notes below give, but vcmi is still 19 to 48 mV off at the start where the runs went through, so F5 stays open.
 
 **The leaner whole circuit stops at most points (open, simulator).** On commit 985f156 the sensor bench stopped with "timestep too small" at six of its nine points and the supply bench at two of three (`signoff sim benches/whole_circuit.toml BENCH --corner CORNER`, 2026-12-21, schematic): tt at −40 °C (62.5 µs) and 27 °C (118.5 µs), slow at −40 °C (53.6 µs) and 27 °C (111.5 µs), fast at −40 °C (59.5 µs) and 27 °C (72.5 µs), and the supply bench at slow (50.5 µs, "trouble with node vdd") and fast (156.5 µs). The last time point took 1,010 to 1,212 Newton iterations in each rerun with `rusage`, ten to twelve step cuts of about 100 iterations, the pattern of the NaN restart above. Most stops fall on a rising clock edge (x.5 µs), a few µs after the clock starts or during the conversion. The circuit before these changes (160f7f1) stopped at slow and at fast at −40 °C and ran through at tt and at slow at 27 °C, the four points run on it. Which of the three changes makes the failed Newton solves more frequent was not settled: on the 30 µs cut, the element alone and the clock generator alone ran through at tt, while the buffered reference alone stopped at 14.5 µs and all three together ran through (table in the README). A plain pulse source for the bench clock, in place of the source scaled by the supply node, stopped the tt, −40 °C run sooner (53.5 µs against 62.5 µs). The same decks at xtrtol = 2, which stand in where a point stops, ran through at tt at −40 and 27 °C (mu_error 8.1·10⁻⁴ and 6.7·10⁻⁴, 45 and 44 CPU-minutes) and stopped at slow at −40 and 27 °C (51.6 and 84.5 µs), at fast at −40 and 27 °C (56.5 and 71.5 µs), and on the supply bench at slow and fast (84.5 and 67.5 µs). The first attempt at that stand-in set xtrtol a second time after the included deck's own setting, which ngspice ignored, so the stand-ins stopped at exactly the same instants with the same number of timepoints. Every deck now sets xtrtol once, in its top file.
 
