@@ -271,12 +271,12 @@ The landed project was read again once the element held its rows at every corner
      - The tap tree and trim inverters are 68 of 483 MOS and are static during a conversion.
      - Minor
      - The tree is nMOS only, 38 MOS, and the source resistance seen by the sampling capacitors is at most 117.6 kΩ against 160 kΩ (ss, 1.08 V, 125 °C, code 15, scratch deck).
-     - The trim rows at every corner and seed, ``mu_tracking`` through the sampled inputs, and the MOS count in the README.
+     - The trim rows at every corner and seed, and ``mu_tracking`` through the sampled inputs. No row judges the source resistance, which was measured once in a scratch deck.
    * - G5
      - The clock generator draws 2.79 µW against 2.0 µW for the clock generator, gap latches and switch drivers together.
      - Minor
      - The clock generator now draws about 1.7 µW at tt with the real switch load, gap latches and switch drive included (clocks bench, scratch run).
-     - ``power``, which judges the whole IP, and the clocks bench's power figure in the README.
+     - ``power``, which judges the whole IP. No row judges the share itself.
    * - W1
      - The element settles last, up to 41 µs after a 5 µs ramp at fast and 125 °C, and a start error biases a sinc2 reading by about 2δτ/N.
      - Serious

@@ -51,7 +51,7 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-Every figure below comes from the schematic, because the sensing element is not drawn yet. The short benches' figures are from the clean-clone CI run of e84c766, which the run of f55194f repeated (CPU table below), which judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
+Every figure below comes from the schematic, because the sensing element is not drawn yet. The short benches' figures are from the clean-clone CI run of e84c766, and the run of f55194f repeated them (CPU table below). Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
 
 | row | limit | worst | where |
 |---|---|---|---|
