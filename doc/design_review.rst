@@ -131,7 +131,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - The conversion starts before the reference and the element have settled.
      - Serious
      - The reference is buffered, the bench clock is stopped until five cycles before the conversion, and the conversion starts at 55.2 µs, after the element's μ has settled to 8·10⁻⁴ at every corner and temperature (30 to 51 µs in a scratch deck). The sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle.
-     - ``sensor_settle_mu``, ``sensor_settle_vptat`` to ``sensor_settle_vcmp`` and ``supply_settle_mu`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list).
+     - Open. ``sensor_settle_mu``, ``sensor_settle_vptat`` to ``sensor_settle_vcmp`` and ``supply_settle_mu`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list), where vcmi is still 19 to 48 mV off at the start and μ 1.05·10⁻³ at fast and 125 °C.
    * - F6
      - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.
      - Minor
@@ -266,7 +266,7 @@ The landed project was read again once the element held its rows at every corner
      - The common modes came from a resistor string of 0.2 to 0.8 MΩ, which the idle reset pulled about 207 mV off its level.
      - Serious
      - Each common mode is buffered (design notes).
-     - ``sensor_settle_vcmi`` to ``sensor_settle_vcmp`` and ``sensor_move_vcmi`` to ``sensor_move_vcmp`` at every corner and temperature, and ``pm_reference``.
+     - Open. ``sensor_settle_vcmi`` to ``sensor_settle_vcmp`` and ``sensor_move_vcmi`` to ``sensor_move_vcmp`` in ``benches/whole_circuit.toml``, outside CI, where vcmi and vcmo still move by 20 to 76 mV against 5 mV at the points that ran through. ``pm_reference`` in CI judges the buffer's loop.
    * - G4
      - The tap tree and trim inverters are 68 of 483 MOS and are static during a conversion.
      - Minor
@@ -281,7 +281,7 @@ The landed project was read again once the element held its rows at every corner
      - The element settles last, up to 41 µs after a 5 µs ramp at fast and 125 °C, and a start error biases a sinc2 reading by about 2δτ/N.
      - Serious
      - The conversion starts at 55.2 µs, after the element's μ is within 8·10⁻⁴ of its final value at every corner and temperature (30 to 51 µs in a scratch deck of the element alone), and the supply bench powers up once and steps the supply between its conversions.
-     - ``sensor_settle_mu`` and ``supply_settle_mu``, at most 8·10⁻⁴, with ``sensor_settle_vptat`` and ``sensor_settle_vref``.
+     - ``sensor_settle_mu`` and ``supply_settle_mu``, at most 8·10⁻⁴, with ``sensor_settle_vptat`` and ``sensor_settle_vref``, in ``benches/whole_circuit.toml`` and outside CI. ``sensor_settle_mu`` is missed at fast and 125 °C (1.05·10⁻³), so W1 is open there.
    * - W2
      - One stopping point leaves every point of its row unjudged.
      - Serious
@@ -296,7 +296,7 @@ The landed project was read again once the element held its rows at every corner
      - The CPU targets did not add up, and rows written without the locked rows' points make runs of their own.
      - Serious
      - Every sensor row is written at the locked points (at = {temp = [-40, 27, 125]}) and every supply row at 27 °C, both benches set minutes, and the README counts the stopped runs.
-     - The CPU of each run and of CI in the README, by run.
+     - No row judges CPU. ``whole_circuit_cpu`` in the pending list, and the README's CPU table, by run.
    * - W5
      - signoff's own extraction writes every drawn finger as a device, about 298 for the element.
      - Serious
@@ -371,7 +371,7 @@ The buffered reference, the clock generator with one RC ladder and the switch dr
      - At a sel change the first integrator's sampling plates take 47 to 58 fC from vcmi. A 70 fC step moved vcmi by 11.4 mV at its peak and 2.7 mV 420 ns later at tt.
      - Minor
      - Open. A 50 fC kick on the present cell at tt leaves 2.05 mV after 420 ns (scratch deck), not checked at slow or fast.
-     - ``sensor_move_vcmi``, read at the end of every phase over the conversion.
+     - ``sensor_move_vcmi`` in ``benches/whole_circuit.toml``, outside CI, read at the end of every phase over the conversion, where it is missed (20 to 51 mV).
    * - K4
      - The reference draws 1.91 µW beyond its bias current at tt, against the plan's 0.6 µW share.
      - Minor

@@ -98,7 +98,7 @@ The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| supply, 27 °C | shift 0.086 °C (μ 0.449851 at 1.08 V, 0.449980 at 1.32 V), 31 CPU-min | stopped at 50.5 µs, "trouble with node vdd" (1,010) | stopped at 156.5 µs |
+| supply, 27 °C | shift 0.086 °C (μ 0.449851 at 1.08 V, 0.449980 at 1.32 V), 31 CPU-min | stopped at 50.5 µs, "trouble with node vdd" (1,010) | stopped at 156.5 µs (1,212) |
 | sensor stand-in at xtrtol 2 | ran through at −40 °C (mu_error 8.1·10⁻⁴, 22.0 µW, 45 CPU-min) and 27 °C (mu_error 6.7·10⁻⁴, 28.3 µW, 44 CPU-min) | stopped at 51.6 µs (−40 °C) and 84.5 µs (27 °C) | stopped at 56.5 µs (−40 °C) and 71.5 µs (27 °C) |
 | supply stand-in at xtrtol 2 | not run, the supply bench ran through | stopped at 84.5 µs | stopped at 67.5 µs |
 

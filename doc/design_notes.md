@@ -50,6 +50,10 @@ The defect was then shown directly, as the review of the corners work records wi
 - At fast and 125 °C, μ of the element's outputs in the first counted cycle is 1.05·10⁻³ from its settled value (row 8·10⁻⁴), so the conversion there starts before the element has settled in the whole circuit, although the element alone settled by 48.7 µs.
 - The whole IP draws 38.4 µW at tt and 125 °C and 48.8 µW at fast and 125 °C, against the plan's estimate of about 35 µW at 125 °C. The power row at tt and 27 °C has no value, because that run stops.
 
+**The supply deck lost its figures after a whole run.** Its first cut compared the logic outputs with half of v(vsup), which the deck did not save, so ngspice rejected every line after the transient and signoff voided a run of about 50 CPU-minutes. The deck now saves v(vsup), and its control lines were checked on a 3 µs cut before the next full run.
+
+**The whole-circuit benches in the CI configuration.** A first CI run with the sensor and supply benches in `signoff/cistherm.toml` (commit 56377ef) was stopped by hand after five of its nine sensor points had stopped within 12 µs of the conversion start, because the pending list could not be written before the stops were known. The benches went back to `benches/whole_circuit.toml`.
+
 **The whole-circuit runs spent a quarter of their CPU waiting for the element (F5, W1).** After a 5 µs supply ramp the element's μ comes within 8·10⁻⁴ of its final value only after 30 µs at −40 °C and 48 to 51 µs at 125 °C, at every corner (a scratch deck of the element alone with its bias loads and 250 fF on each output, the landed cell of commit 160f7f1). The start-up pull-down and then the amplifier's tail slew the mirror gates, which carry Cc and about 12 pF of gate capacitance, so the element cannot settle much sooner without more start-up current. With the clock running, every idle microsecond cost as much CPU as a converting one, about 20 s at tt. The sensor and supply benches therefore stop the bench clock until 5 µs before the conversion, which starts at 55.2 µs, and the idle integrators are reset in the clocked cycles before it. In a scratch deck of the landed circuit, the first 40 µs with the clock stopped took about 15 CPU-seconds against about 800 s with it running. The reference then settles under its switched load in those last idle cycles, which the settling rows judge at the start of the conversion.
 
 **The supply bench needed two power-ups and two 200-cycle runs.** It now powers up once at 1.08 V, converts 64 cycles, steps the supply to 1.32 V in 5 µs, waits 20 µs for the element's loop and the reference, and converts 64 cycles again, with μ of each conversion read with the residue. All bench inputs are scaled by the supply node, so their levels follow the step. The figure code finds the two conversions as the first two lasting releases of rst in one waveform file.
