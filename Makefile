@@ -1,17 +1,19 @@
 # cistherm
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cistherm_ctrl.sv rtl/cistherm_cosim.sv
 
-.PHONY: all setup rtl sim supply crossed test check clean
+.PHONY: all setup rtl layout picture sim supply crossed test check clean
 
 all: rtl
 
 # install the Python packages the project imports
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
-	@for tool in ngspice iverilog signoff; do \
+	@for tool in ngspice iverilog magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 
@@ -21,6 +23,20 @@ rtl: build/rtl/cistherm_64.vvp build/rtl/cistherm_200.vvp build/rtl/cistherm_102
 build/rtl/cistherm_%.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -P cistherm_cosim.CYCLES=$* -o $@ $(RTL)
+
+# the drawn element, its GDS and its extraction with parallel fingers merged
+layout: build/layout/element.gds build/layout/element_extracted.spice
+
+build/layout/element.gds build/layout/element_extracted.spice: layout/element.tcl layout/extblock.py layout/netlist.py
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/element.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep "MAGIC-DRC\|wrote" build/layout/magic.log
+	$(PYTHON) layout/extblock.py build/layout/element_magic.gds build/layout/element.gds
+	$(PYTHON) layout/netlist.py build/layout build/layout/element_extracted_raw.spice build/layout/element_extracted.spice
+
+# the layout picture in doc/
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/element.gds doc/element_layout.png
 
 # one whole-circuit conversion at the typical corner and 27 C
 sim: setup rtl
@@ -43,7 +59,7 @@ test: setup
 	$(PYTHON) -m pytest
 
 # everything from source, then sign-off on every configuration
-check: setup rtl test
+check: setup rtl layout test
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

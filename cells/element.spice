@@ -39,9 +39,9 @@ XR0c r0b r0c vss rppd w=1u l=104.65u b=0
 XR0d r0c r0d vss rppd w=1u l=104.65u b=0
 XR0e r0d vss_sense vss rppd w=1u l=104.65u b=0
 
-* lift source, 2 output units (2 x 4u/8u, series pair)
-XMlfa midlf pg vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XMlfb lift pg midlf vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+* lift source, 2 output units (4 fingers of the 2u/8u unit, series pair)
+XMlfa midlf pg vdd vdd sg13_lv_pmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XMlfb lift pg midlf vdd sg13_lv_pmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 
 * core mirror 2:16, unit 2u/8u carries I1/2 and is a series pair, 16u long for low 1/f noise
 * M3, 2 units
@@ -89,23 +89,23 @@ XMpu_5 su vss su_5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.
 XMdet su nb vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 XMst pg su lift vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Vptat source M5, 6 output units (4u/8u series pair) of I1
-XM5a mid5 pg vdd vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
-XM5b ladder pg mid5 vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
+* Vptat source M5, 6 output units of I1 (12 fingers of the 2u/8u unit, series pair)
+XM5a mid5 pg vdd vdd sg13_lv_pmos w=24u l=8u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
+XM5b ladder pg mid5 vdd sg13_lv_pmos w=24u l=8u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
 
 * Vref source M7, 6 output units of I1
-XM7a mid7 pg vdd vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
-XM7b vref pg mid7 vdd sg13_lv_pmos w=24u l=8u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
+XM7a mid7 pg vdd vdd sg13_lv_pmos w=24u l=8u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
+XM7b vref pg mid7 vdd sg13_lv_pmos w=24u l=8u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
 
-* bias outputs, one output unit of I1 each
-XMib1a midib1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib1b ib1 pg midib1 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib2a midib2 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib2b ib2 pg midib2 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib3a midib3 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib3b ib3 pg midib3 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib4a midib4 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMib4b ib4 pg midib4 vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias outputs, one output unit of I1 each (2 fingers of the 2u/8u unit)
+XMib1a midib1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMib1b ib1 pg midib1 vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMib2a midib2 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMib2b ib2 pg midib2 vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMib3a midib3 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMib3b ib3 pg midib3 vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMib4a midib4 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMib4b ib4 pg midib4 vdd sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 * Vref: R2, 83 units in 4 pieces (21 21 21 20), over diode M6
 * R2 centres mu at the middle code between the slow and fast corners.
@@ -183,9 +183,4 @@ XMs2_1h m1_3 trim2 m2_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 XMs3_0l m2_0 trim3b vptat vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3_0h m2_1 trim3 vptat vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire loads
-Cw_pg pg vss 20f
-Cw_vptat vptat vss 10f
-Cw_vref vref vss 10f
-Cw_ladder ladder vss 5f
 .ends element

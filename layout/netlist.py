@@ -1,0 +1,81 @@
+"""Cleans Magic's flat extraction of the element for simulation."""
+import collections
+import os
+import re
+import sys
+
+# usage: python3 layout/netlist.py BUILD_DIR RAW.spice OUT.spice
+if len(sys.argv) != 4:
+    sys.exit("usage: netlist.py BUILD_DIR RAW.spice OUT.spice")
+build, raw, out = sys.argv[1:]
+
+
+def clean(name):
+    return name.replace("/", "_").replace("#", "_")
+
+
+# read the flat netlist with continuation lines joined
+text = open(raw).read().replace("\n+", " ")
+lines = text.splitlines()
+nets = set()
+for line in lines:
+    if line[:1] in ("X", "C"):
+        nets.update(clean(token) for token in line.split()[1:] if "=" not in token)
+
+# find each subcell instance and each rppd body inside it
+instances = {}
+for line in open(os.path.join(build, "element.ext")):
+    if line.startswith("use "):
+        _, cell, instance = line.split()[:3]
+        instances[cell] = instance
+owner = {}
+for cell, instance in instances.items():
+    path = os.path.join(build, cell + ".ext")
+    if not os.path.exists(path):
+        continue
+    for line in open(path):
+        if not line.startswith("device rsubckt rppd"):
+            continue
+        names = re.findall(r'"([^"]+)"', line)
+        body, ends = names[1], (names[2], names[3])
+        flat = []
+        for local in ends:
+            candidates = [clean(f"{instance}/{local}"), clean(local)]
+            candidates += [clean(f"{other}/{local}") for other in instances.values()]
+            found = [c for c in candidates if c in nets]
+            if not found:
+                sys.exit(f"error: no flat net for {cell} {local}")
+            flat.append(found[0])
+        owner[clean(f"{instance}/{body}")] = flat
+
+# Magic gives each resistor body a node of its own, joined to nothing but
+# capacitors, which leaves the DC solution singular: split those capacitors
+# between the resistor's two ends.
+moved = 0.0
+written = []
+count = 0
+for line in lines:
+    if line.startswith("X"):
+        written.append(" ".join(clean(t) if "=" not in t else t for t in line.split()))
+        continue
+    if not line.startswith("C"):
+        written.append(line)
+        continue
+    name, a, b, value = line.split()[:4]
+    a, b = clean(a), clean(b)
+    farad = float(re.match(r"[0-9.eE+-]+", value).group(0)) * {"f": 1e-15, "a": 1e-18, "p": 1e-12}.get(value[-1], 1.0)
+    if a in owner or b in owner:
+        moved += farad
+        aa = owner.get(a, [a])
+        bb = owner.get(b, [b])
+        pairs = [(x, y) for x in aa for y in bb if x != y]
+        for x, y in pairs:
+            count += 1
+            written.append(f"C{count}b {x} {y} {farad / len(pairs):.6g}")
+        continue
+    count += 1
+    written.append(f"C{count} {a} {b} {farad:.6g}")
+if not owner:
+    sys.exit("error: no rppd body found in the extraction")
+open(out, "w").write("\n".join(written) + "\n")
+print(f"netlist: {len(owner)} resistor bodies, {moved * 1e15:.1f} fF split between their ends, wrote {out}")
