@@ -12,7 +12,7 @@ all: rtl
 
 # install the Python packages the project imports
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 	@for tool in ngspice iverilog magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
@@ -29,6 +29,7 @@ layout: build/layout/element.gds build/layout/element_extracted.spice
 
 build/layout/element.gds build/layout/element_extracted.spice: layout/element.tcl layout/extblock.py layout/netlist.py
 	@mkdir -p build/layout
+	rm -f build/layout/element*.gds build/layout/element*.spice
 	cd build/layout && $(MAGIC) ../../layout/element.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep "MAGIC-DRC\|wrote" build/layout/magic.log
 	$(PYTHON) layout/extblock.py build/layout/element_magic.gds build/layout/element.gds

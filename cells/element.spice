@@ -116,9 +116,9 @@ XR2d r2c s6 vss rppd w=1u l=91u b=0
 * M6 at W/L = 640 runs in weak inversion, whose bow offsets that of Vptat
 XM6 vss_sense vss_sense s6 s6 sg13_lv_pmos w=640u l=1u ng=64 as=112.2p ad=112.2p ps=682.4u pd=682.4u
 
-* R3 ladder: 62 fixed units in 3 pieces (21 21 20) below tap 0, mu = 0.45 at code 8 at tt
+* R3 ladder: 61 fixed units in 3 pieces (21 20 20) below tap 0, mu = 0.45 at code 8 at tt
 XR3a tap0 r3a vss rppd w=1u l=95.55u b=0
-XR3b r3a r3b vss rppd w=1u l=95.55u b=0
+XR3b r3a r3b vss rppd w=1u l=91u b=0
 XR3c r3b vss_sense vss rppd w=1u l=91u b=0
 * 15 tap steps of one unit and one unit above tap 15
 XR3_0 tap1 tap0 vss rppd w=1u l=4.55u b=0

@@ -11,7 +11,7 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a label on metal; the top cell makes its ports from these
+# label a net on metal
 proc lab {net layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $net FreeSans 0.3 0 0 0 c $layer
@@ -210,7 +210,7 @@ proc draw_ladder {} {
     # positions average 8, the array's centre, so all four share one centroid
     # under a linear gradient.
     set bars {
-        {22 r1c r1b} {21 r3b r3a} {23 r0b r0c} {21 r2c r2b} {23 r0b r0a}
+        {22 r1c r1b} {20 r3b r3a} {23 r0b r0c} {21 r2c r2b} {23 r0b r0a}
         {21 r2a r2b} {23 r1a r1b} {24 lift r0a} {20 r2c s6} {23 r1a sa}
         {20 r3b vss_sense} {22 r1c r1d} {23 r0d r0c} {21 tap0 r3a} {22 s1 r1d}
         {23 r0d vss_sense} {21 r2a vref}
@@ -514,6 +514,21 @@ proc core_pin {net x w y1 y2} {
     lab $net m3 $x1 $y1 $x2 $y2
 }
 
+# contact every gate of a strip above it and strap the gates to its first column
+# Returns the contacts' y.
+proc core_diode {cols gates y w length} {
+    set ypc [core_pcup [expr {$y + $w + 0.40}]]
+    set half [expr {$length / 2.0}]
+    foreach g $gates {
+        r poly [expr {$g - $half}] [expr {$y + $w}] [expr {$g + $half}] [expr {$ypc + 0.15}]
+        pcon $g $ypc
+    }
+    set c [lindex $cols 0]
+    r m1 [expr {$c - 0.08}] $y [expr {$c + 0.08}] $ypc
+    r m1 [expr {$c - 0.08}] [expr {$ypc - 0.18}] [expr {[lindex $gates end] + 0.13}] [expr {$ypc + 0.18}]
+    return $ypc
+}
+
 # draw N pMOS fingers of 10 um by 1 um in an n-well from (X, Y)
 # The ring is left for the caller to tie to the source. Returns the geometry.
 proc core_unit {x y n} {
@@ -731,14 +746,7 @@ proc draw_core {} {
     # draw Mbn, Mt and Mdet
     set xs [snapc [expr {$xe + 3.0}]]
     lassign [mos n [expr {$xs - 0.07}] $ys 1 {c 4 c 4 c 4 c 4 c 4 c 4 c 4 c}] s_cols s_gates xe
-    set ypcs [core_pcup [expr {$ys + 1 + 0.40}]]
-    foreach g $s_gates {
-        r poly [expr {$g - 2}] [expr {$ys + 1}] [expr {$g + 2}] [expr {$ypcs + 0.15}]
-        pcon $g $ypcs
-    }
-    set c [lindex $s_cols 0]
-    r m1 [expr {$c - 0.08}] $ys [expr {$c + 0.08}] $ypcs
-    r m1 [expr {$c - 0.08}] [expr {$ypcs - 0.18}] [expr {[lindex $s_gates end] + 0.13}] [expr {$ypcs + 0.18}]
+    set ypcs [core_diode $s_cols $s_gates $ys 1 4]
     set xnb [lindex $s_gates 3]
     core_stack $xnb $ypcs
     foreach i {1 3 5 7} {
@@ -822,14 +830,7 @@ proc draw_core {} {
     # draw Mc and Md
     set xm [snapc [expr {$xsu + 1.2}]]
     lassign [mos p [expr {$xm - 0.07}] $yb 1.5 {c 8 c 8 c}] m_cols m_gates xe
-    set ypcm [core_pcup [expr {$yb + 1.5 + 0.40}]]
-    foreach g $m_gates {
-        r poly [expr {$g - 4}] [expr {$yb + 1.5}] [expr {$g + 4}] [expr {$ypcm + 0.15}]
-        pcon $g $ypcm
-    }
-    set c [lindex $m_cols 0]
-    r m1 [expr {$c - 0.08}] $yb [expr {$c + 0.08}] $ypcm
-    r m1 [expr {$c - 0.08}] [expr {$ypcm - 0.18}] [expr {[lindex $m_gates end] + 0.13}] [expr {$ypcm + 0.18}]
+    set ypcm [core_diode $m_cols $m_gates $yb 1.5 8]
     set c [lindex $m_cols 1]
     r m1 [expr {$c - 0.08}] [expr {$ycy1 + 0.1}] [expr {$c + 0.08}] [expr {$yb + 0.5}]
     set xna [snapv [lindex $m_gates 0]]
@@ -1114,21 +1115,24 @@ proc draw_mirror {} {
 
 # Top cell
 
-# subcell origins
-set ladder_at {0 0}
-set core_at {0 136}
-set mirror_at {0 203}
-set caps_at {170 138}
+# The core and the ladder sit side by side under the mirror array, with their tops
+# level, and one channel between them and the array carries every joining net.
+# The capacitors sit under the core.
+set core_at {0 66.71}
+set ladder_at {170 0}
+set mirror_at {0 136}
+set caps_at {96 12}
 
-# channel track y on the via grid: track k of channel A or B
-proc track {channel k} {
-    set base [expr {$channel eq "A" ? 303 : 472}]
-    expr {($base + 2 * $k) * 0.41 + 0.095}
+# channel track k on the via grid
+proc track {k} {
+    expr {(303 + 2 * $k) * 0.41 + 0.095}
 }
 
-# metal2 track between two x positions
-proc hwire {y x1 x2} {
-    r m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+# metal2 track through a list of x positions
+proc hwire {y xs} {
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    r m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
 }
 
 # metal3 stub of a pin's width from a pin edge to a track, with its via2
@@ -1167,57 +1171,49 @@ proc draw_element {} {
         getcell $cell
     }
 
-    # pin edges
+    # pin edges and offsets
+    set lx [lindex $ladder_at 0]
     set lt 123.0
     set cb [lindex $core_at 1]
     set ct [expr {$cb + 56.29}]
     set mb [lindex $mirror_at 1]
 
-    # channel A: ladder top to core bottom
-    set yA(vdd) [track A 0]
-    set yA(ladder) [track A 1]
-    set yA(vref) [track A 2]
-    set yA(vss_sense) [track A 3]
-    set yA(s1) [track A 4]
-    set yA(sa) [track A 5]
-    set yA(s6) [track A 6]
-    set yA(lift) [track A 7]
-    foreach {net xl xc} {lift 17.32 3.375 s6 19.36 9.935 sa 21.40 5.015 s1 31.60 6.655 vss_sense 33.64 8.295} {
-        stub $xl 1.0 $lt $yA($net)
-        stub $xc 1.0 $cb $yA($net)
-        hwire $yA($net) $xl $xc
+    # tracks
+    set k 0
+    foreach net {vss s6 vss_sense s1 ladder vref pg sa sb lift nb vdd} {
+        set y($net) [track $k]
+        incr k
     }
-    stub 35.68 1.0 $lt $yA(vref)
-    stub 74.88 1.0 $lt $yA(ladder)
-    stub 88.92 2.0 $lt $yA(vdd)
-    r m3 0 $lt 2 $cb
 
-    # channel B: core top to mirror bottom
-    set yB(pg) [track B 0]
-    set yB(sa) [track B 1]
-    set yB(sb) [track B 2]
-    set yB(lift) [track B 3]
-    set yB(nb) [track B 4]
-    set yB(vdd) [track B 5]
-    foreach {net xc xm} {pg 17.725 103.825 sa 5.015 105.465 sb 11.575 107.105 lift 3.375 118.585 nb 35.61 120.225} {
-        stub $xc 1.0 $ct $yB($net)
-        stub $xm 1.0 $mb $yB($net)
-        hwire $yB($net) $xc $xm
+    # pins on the channel: core top, mirror bottom, ladder top
+    set core {lift 3.375 sa 5.015 sb 11.575 pg 17.725 nb 35.61}
+    set mirror {pg 103.825 sa 105.465 sb 107.105 ladder 108.745 vref 110.385 lift 118.585 nb 120.225}
+    set ladder {lift 17.32 s6 19.36 sa 21.40 s1 31.60 vss_sense 33.64 vref 35.68 ladder 74.88}
+    foreach {net x} $core {
+        stub $x 1.0 $ct $y($net)
+        lappend xs($net) $x
     }
-    stub 46.015 2.0 $ct $yB(vdd)
-    stub 122.865 2.0 $mb $yB(vdd)
-    hwire $yB(vdd) 46.015 210
+    foreach {net x} $mirror {
+        stub $x 1.0 $mb $y($net)
+        lappend xs($net) $x
+    }
+    foreach {net x} $ladder {
+        set x [expr {$lx + $x}]
+        stub $x 1.0 $lt $y($net)
+        lappend xs($net) $x
+    }
+    stub 46.015 2.0 $ct $y(vdd)
+    stub 122.865 2.0 $mb $y(vdd)
+    stub [expr {$lx + 88.92}] 2.0 $lt $y(vdd)
+    stub [expr {$lx + 1.0}] 2.0 $lt $y(vss)
+    lappend xs(vdd) 46.015 122.865 [expr {$lx + 88.92}]
+    lappend xs(vss) [expr {$lx + 1.0}]
 
-    # ladder and vref from the mirror over the core
-    link 108.745 [expr {$mb + 0.5}] $yA(ladder)
-    hwire $yA(ladder) 74.88 108.745
-    link 110.385 [expr {$mb + 0.5}] $yA(vref)
-    hwire $yA(vref) 35.68 110.385
-
-    # vdd from the ladder over the core
-    via 2 130 $yB(vdd)
-    link 130 $yB(vdd) $yA(vdd)
-    hwire $yA(vdd) 88.92 130
+    # bring the core's bottom pins up over it in metal4
+    foreach {net x} [list vss 1.0 s1 6.655 vss_sense 8.295 s6 9.935] {
+        link $x [expr {$cb + 0.5}] $y($net)
+        lappend xs($net) $x
+    }
 
     # compensation capacitors, 2 by 2
     set cx [lindex $caps_at 0]
@@ -1238,8 +1234,8 @@ proc draw_element {} {
     set ytop [expr {$cy + 44.2}]
     r m5 [expr {$xp - 0.5}] [expr {$ytop - 0.5}] [expr {$xp + 0.5}] [expr {$ytop + 2.5}]
     via 4 $xp [expr {$ytop + 2}]
-    hwire $yB(pg) 17.725 $xp
-    link $xp [expr {$ytop + 2}] $yB(pg)
+    link $xp [expr {$ytop + 2}] $y(pg)
+    lappend xs(pg) $xp
 
     # join the top plates in TopMetal1 and bring vdd down to them
     r m6 [expr {$cx + 20.4}] [expr {$cy + 8}] [expr {$cx + 23.8}] [expr {$cy + 13}]
@@ -1250,18 +1246,25 @@ proc draw_element {} {
     r m5 [expr {$xv - 1.1}] [expr {$ytop + 1.1}] [expr {$xv + 1.1}] [expr {$ytop + 3.3}]
     r v5 [expr {$xv - 0.8}] [expr {$ytop + 1.4}] [expr {$xv + 0.8}] [expr {$ytop + 3.0}]
     via 4 $xv [expr {$ytop + 2.2}]
-    link $xv [expr {$ytop + 2.2}] $yB(vdd)
+    link $xv [expr {$ytop + 2.2}] $y(vdd)
+    lappend xs(vdd) $xv
+
+    # lay the tracks
+    foreach net [array names xs] {
+        hwire $y($net) $xs($net)
+    }
 
     # ports in the schematic's order
     pin vdd 45.015 [expr {$ct - 1}] 47.015 $ct 1
-    pin vss 0 [expr {$lt + 1}] 2 [expr {$lt + 3}] 2
-    pin vss_sense 7.795 [expr {$cb}] 8.795 [expr {$cb + 1}] 3
+    pin vss 0 $cb 2 [expr {$cb + 1}] 2
+    pin vss_sense 7.795 $cb 8.795 [expr {$cb + 1}] 3
     set index 4
     foreach {net x} {trim0 85.17 trim1 82.11 trim2 79.05 trim3 75.99 vptat 58.56} {
+        set x [expr {$lx + $x}]
         pin $net [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1 $index
         incr index
     }
-    pin vref 35.18 [expr {$lt - 1}] 36.18 $lt 9
+    pin vref [expr {$lx + 35.18}] [expr {$lt - 1}] [expr {$lx + 36.18}] $lt 9
     set index 10
     foreach {net x} {ib1 112.025 ib2 113.665 ib3 115.305 ib4 116.945} {
         pin $net [expr {$x - 0.5}] $mb [expr {$x + 0.5}] [expr {$mb + 1}] $index
@@ -1271,38 +1274,42 @@ proc draw_element {} {
     pin pg 17.225 [expr {$ct - 1}] 18.225 $ct 15
 
     # nets the benches probe
-    foreach {net x y} [list lift 3.375 $cb sa 5.015 $cb s1 6.655 $cb] {
-        pin $net [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + 1}]
-    }
-    foreach {net x} {sb 11.575 tail 28.795 nb 35.61 su 78.405 na 84.145} {
+    pin s1 6.155 $cb 7.155 [expr {$cb + 1}]
+    foreach {net x} {lift 3.375 sa 5.015 sb 11.575 tail 28.795 nb 35.61 su 78.405 na 84.145} {
         pin $net [expr {$x - 0.5}] [expr {$ct - 1}] [expr {$x + 0.5}] $ct
     }
 }
 
 # draw, check, write and extract
-foreach cell {element element_ladder element_core element_mirror} {
-    file delete -force $cell.mag
-}
-draw_element
-load element
-if {[drcreport] != 0} {
-    puts stderr "error: Magic's DRC found errors in element"
-    quit -noprompt
+# A Tcl error would leave Magic at its prompt with exit status 0, so every step runs
+# under catch and a failure exits with 1.
+if {[catch {
+    foreach cell {element element_ladder element_core element_mirror} {
+        file delete -force $cell.mag
+    }
+    draw_element
+    load element
+    if {[drcreport] != 0} {
+        error "Magic's DRC found errors in element"
+    }
+
+    # extract with parallel fingers merged, so that the benches simulate one device a group
+    # Extraction comes first: after a GDS write, Magic no longer extracts rppd.
+    extract style ngspice()
+    extract all
+    ext2spice hierarchy off
+    ext2spice merge aggressive
+    ext2spice cthresh 0
+    ext2spice format ngspice
+    ext2spice subcircuit top on
+    ext2spice -o element_extracted_raw.spice
+    puts "wrote element_extracted_raw.spice"
+
+    writeall force
+    gds write element_magic.gds
+    puts "wrote element_magic.gds"
+} problem]} {
+    puts stderr "error: $problem"
     exit 1
 }
-# extract with parallel fingers merged, so that the benches simulate one device a group
-extract style ngspice()
-extract all
-ext2spice hierarchy off
-ext2spice merge aggressive
-ext2spice cthresh 0
-ext2spice format ngspice
-ext2spice subcircuit top on
-ext2spice -o element_extracted_raw.spice
-puts "wrote element_extracted_raw.spice"
-
-# Extraction comes first: after a GDS write, Magic no longer extracts rppd.
-writeall force
-gds write element_magic.gds
-puts "wrote element_magic.gds"
-quit -noprompt
+exit 0

@@ -1,5 +1,4 @@
 """Cleans Magic's flat extraction of the element for simulation."""
-import collections
 import os
 import re
 import sys
@@ -10,8 +9,18 @@ if len(sys.argv) != 4:
 build, raw, out = sys.argv[1:]
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
 def clean(name):
     return name.replace("/", "_").replace("#", "_")
+
+
+def farads(value):
+    match = re.fullmatch(r"([0-9.eE+-]+)([afpn]?)", value)
+    if not match:
+        sys.exit(f"error: unreadable capacitance {value}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 # read the flat netlist with continuation lines joined
@@ -52,18 +61,24 @@ for cell, instance in instances.items():
 # capacitors, which leaves the DC solution singular: split those capacitors
 # between the resistor's two ends.
 moved = 0.0
+dummies = 0
 written = []
 count = 0
 for line in lines:
     if line.startswith("X"):
-        written.append(" ".join(clean(t) if "=" not in t else t for t in line.split()))
+        tokens = [clean(t) if "=" not in t else t for t in line.split()]
+        # drop the dummies, whose four terminals share one net
+        if len(tokens) > 5 and tokens[5].startswith("sg13_") and len(set(tokens[1:5])) == 1:
+            dummies += 1
+            continue
+        written.append(" ".join(tokens))
         continue
     if not line.startswith("C"):
         written.append(line)
         continue
     name, a, b, value = line.split()[:4]
     a, b = clean(a), clean(b)
-    farad = float(re.match(r"[0-9.eE+-]+", value).group(0)) * {"f": 1e-15, "a": 1e-18, "p": 1e-12}.get(value[-1], 1.0)
+    farad = farads(value)
     if a in owner or b in owner:
         moved += farad
         aa = owner.get(a, [a])
@@ -78,4 +93,5 @@ for line in lines:
 if not owner:
     sys.exit("error: no rppd body found in the extraction")
 open(out, "w").write("\n".join(written) + "\n")
-print(f"netlist: {len(owner)} resistor bodies, {moved * 1e15:.1f} fF split between their ends, wrote {out}")
+print(f"netlist: {dummies} shorted dummies dropped, {len(owner)} resistor bodies, "
+      f"{moved * 1e15:.1f} fF split between their ends, wrote {out}")

@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building cistherm, with its cause and fix. Every figure comes from a schematic simulation, of the bench named beside it or, where none is named, of a scratch deck run while designing, at tt unless another corner is given.
+Each design failure met while building cistherm, with its cause and fix. Every figure comes from a schematic simulation, of the bench named beside it or, where none is named, of a scratch deck run while designing, at tt unless another corner is given, except in the section on the drawn element, whose figures say whether they come from its extraction.
 
 ## Whole circuit and logic
 
@@ -97,6 +97,26 @@ The element uses the last, with κ = −0.4713 fitted by `tools/fit_curvature.py
 **A load at the core density failed the trim and start-up benches.** Two core units as the amplifier's load put both pair drains at the mirror gates' voltage, which cut the systematic offset in the review's trial. In the trim bench, however, two of ten seeds at fast gave μ of 0.85 at the middle code, and the start-up bench at slow reported a final Vptat away from its DC working point (scratch tree, 2026-12-20). Whether these are states of the cell or operating points that ngspice failed to find was not traced. The load stays at 1.5u/8u.
 
 **The start-up branch's current cannot be read at the ports.** A bench source between the element's ports amp and pg carries what the amplifier supplies to the mirror gates at rest, which was meant to stand in for the start-up pull-down's current. It read 2.8 nA at tt and 11.5 nA at fast, against 0.001 and 0.11 nA through the pull-down itself, because the gates of the mirror's 1,750 µm² of devices leak more than the pull-down. The start-up bench now reads the pull-down's current from a copy of that device in the bench, driven from the labelled nets pg, su and lift, and I1 from a copy of R1's pieces driven from sa and s1, so it runs on an extraction too. At fast and 125 °C the copies read 1.3 % above the devices' own currents (0.112 against 0.110 nA), and they must be edited with the cell.
+
+## Drawn element
+
+The element is drawn by `layout/element.tcl` as three subcells and a top cell: the resistor array with the R3 ladder, its tap tree and the trim inverters; the sensing pair, M6, the error amplifier and the start-up; and the mirror array. `make layout` writes the GDS and Magic's extraction with parallel fingers merged, which every bench that holds the element simulates.
+
+**Magic dropped contact and via cuts.** Magic cuts contacts on a 0.34 µm grid and vias on a 0.41 µm grid from each cell's origin, and leaves out a cut that does not fit its drawn area on that grid, so a first test strip had contact columns with no cut. Contact columns, poly contacts and vias are now placed on those grids, or drawn exactly one cut in size, which Magic cuts where drawn.
+
+**The mirror array's inner rows were too far from a tap (LU.a).** KLayout's deck wants every pMOS within 20 µm of an n-tap, and the first array had taps only in its guard ring. An n-tap strip now runs under each row's vdd rail.
+
+**P-taps too close to Magic's nBuLay (NBL.f).** Magic writes nBuLay over every tapped n-well, and the deck wants p-taps 0.5 µm from it. The gap between the core's n-wells and its p-tap ring was widened from about 0.42 to 0.8 µm.
+
+**The resistors were no devices in the GDS (LVS).** Magic writes rppd without the EXTBlock layer, and reads a resistor back from GDS only under EXTBlock, so LVS found no rppd. `layout/extblock.py` adds EXTBlock over each body, 0.18 µm wider across the bar (Rppd.d) and flush with its ends, so that the head contacts stay outside it.
+
+**Magic extracted no rppd after a GDS write.** In the same session, a GDS write before the extraction left every resistor out of the extracted netlist, and so did `ext2spice lvs`, which switches to an extraction style in which rppd is no device. The script now extracts first, in the style `ngspice()`, and writes the GDS afterwards.
+
+**The ladder's inverters floated off vdd (LVS).** A metal4 link landed on the channel's metal2 vdd track with only a via3, so the n-well of the trim inverters and their sources sat on a net of their own. LVS reported that net, and a via2 now joins the link to the track.
+
+**The extracted element converged to a false point.** Magic gives each resistor body a node of its own that is joined to nothing but capacitors, which left the DC solution singular. ngspice then fell back to a transient op, and the trim bench at tt found μ = 0.335 at the middle code instead of 0.455, with sa and sb 35 mV apart. `layout/netlist.py` splits each body's capacitors between the resistor's two ends (336 fF of the 2,232 fF in all), and the extraction then gives 0.2477 V for Vptat against 0.2477 V on the schematic at tt and 25 °C (scratch deck with the trim bench's loads).
+
+**μ at the middle code rose above its window at fast.** The mirror's output units were drawn as 2 µm fingers like the core unit, where the schematic had 4 µm fingers, and the narrower fingers raised M5's current against M7's. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid. R3's fixed part went from 62 to 61 units, and the trim bench on the extraction now gives 0.4127 at slow and 0.4921 at fast (`signoff sim signoff/cistherm.toml trim --corner slow` and `--corner fast`, 2026-12-21). κ was refitted on the extraction's nominal run at tt, from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
 
 ## Crossed corners
 
