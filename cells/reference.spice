@@ -6,10 +6,11 @@
 * level string
 * The bottom diode's VGS falls with temperature as the OTA input pair's does, and
 * the PTAT drop on the string follows the OTA tail's own degeneration drop. vcmo is
-* taken at the top and vcmi under R2. The total length is set by vcmo, whose window
-* in the OTA's output stack is only a few mV wide at ss, 1.08 V and 125 C.
+* taken at the top and vcmi under R2. The total length sets vcmo, which must stay
+* below about 0.56 V at ss, 1.08 V and 125 C, where the OTA's gain falls fast above
+* it, while vcmi keeps the first OTA's tail in saturation at ss and -40 C.
 XR2 ib to vss rppd w=0.5u l=31u b=0
-XR3 to tap vss rppd w=0.5u l=1150u b=0
+XR3 to tap vss rppd w=0.5u l=1090u b=0
 
 * replica diode and mirror master, 0.55 uA
 XMR tap tap vss vss sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u

@@ -144,6 +144,8 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 **The buffered reference rose with temperature and starved the OTA (review K1, K2).** The first buffered cell kept the string's plan, the replica's VGS plus a PTAT drop for vcmo and a second PTAT drop for vcmi, so vcmi rose about 1.4 mV/K while the OTA's fold nodes fall. The short benches did not see it, because they fed the reference, the OTAs and the preamplifier ideal 0.5 µA sources and the preamplifier a fixed 0.7 V, while the element gives 0.34 to 0.71 µA over the corners and temperatures. With the element's 0.587 µA at ss, 1.08 V and 125 °C, vcmi was 0.769 V, the OTA's input pair sat 56 mV below saturation and the first integrator's DC gain was 29.4 dB, and vcmp at 0.844 V put the preamplifier's pair 66 mV into triode (review scratch decks). The string is now short (R2 31 µm, R3 1150 µm), vcmo is taken at its top and vcmi under R2, so the bottom diode's falling VGS follows the input pair's and the small PTAT drop follows the tail's own degeneration. The levels are now 0.427 to 0.548 V for vcmi and 0.415 to 0.551 V for vcmo over the corners at −40, 27 and 125 °C, lower than the plan's 0.65 and 0.55 V. The length was set by vcmo, whose window in the OTA's output stack is only 0.551 to 0.558 V wide at ss, 1.08 V and 125 °C, where the gain is now 57.8 dB (with R2 at 71 µm and R3 at 1212 µm it was 50.8 dB). The stability, offset and clocks benches now take the reference's, the OTAs' and the preamplifier's bias from the element's own outputs and the preamplifier's input common mode from the real vcmp, so the rows judge the levels that the modulator has. That window of about 7 mV is the thinnest margin left in the OTA. The reference still draws 1.83 µW beyond its bias current at tt, against the plan's 0.6 µW share (review K4, open).
 
+**The drawn element's bias outputs lifted the reference's levels.** With the element's bias outputs drawn as two 2 µm fingers of the mirror unit, where the schematic had one 4 µm finger, the reference's levels rose by about 18 mV, and the first CI run on the extraction (commit ee9b2ef) gave 53.1 dB for ota_gain_hot at ss, 1.08 V and 125 °C, against 54 dB. vcmo stood at 0.570 V there. A sweep of R3 on the stability bench at that corner gave 54.6, 56.0 and 57.3 dB at 1130, 1110 and 1090 µm, and the gain kept rising down to 1000 µm (60.6 dB at vcmo = 0.515 V), so vcmo's window is wider below than the earlier note found. R3 is now 1090 µm, which gives 57.3 dB there, keeps 43 mV of headroom on the first OTA's tail at ss and −40 °C and 62.8° for pm_reference at fast (`signoff sim signoff/cistherm.toml stability` in a scratch tree, 2026-12-21, extracted element).
+
 **Duplicate instance names.** The netlist stopped with "device already exists", because SPICE names ignore case and XMNPa met XMNpa. The vcp bias devices were renamed.
 
 **Top current sources in triode.** The first vcp diode (1u/10u) left the top pMOS with 0.06 V VDS. The diode became a 0.5u/20u stack, which puts the fold nodes near vdd − 0.35 V. At ss, 1.08 V and 125 °C, a crossed corner, the OTA's gain then fell to 51.7 dB against 54 dB. The long diode that sets the pMOS cascodes' gate ran in strong inversion, so its VSG rose with temperature while the cascodes' own VSG fell, and the fold nodes dropped by about 120 mV from −40 to 125 °C, which left the input pair at 128 mV of VDS and the cascodes in triode. Cascodes of 4u/2u, bias diodes of 8.5u length and every pMOS on vbp twice as wide give 62.2 dB there and 60.3 to 75.5 dB at the other corners and crossings, with the margins and unity-gain frequencies within 2 % of before (stability bench). The output stack still sits out of saturation at fast and 125 °C, where vcmo is 0.383 V and the sink and its cascode need about 0.44 V, and vcmo spans about 270 mV over the corners, which the reference would have to narrow.
