@@ -25,7 +25,7 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 
 | block | file | function |
 |---|---|---|
-| element | `cells/element.spice` | sensing pair, mirror 1:8, error amplifier, start-up, R3 ladder with 16-tap nMOS tree, Vref branch, four PTAT bias outputs |
+| element | `cells/element.spice`, drawn by `layout/element.tcl` | sensing pair, mirror 1:8, error amplifier, start-up, R3 ladder with 16-tap nMOS tree, Vref branch, four PTAT bias outputs |
 | reference | `cells/reference.spice` | vcmi, vcmo and vcmp from one PTAT current, each buffered |
 | ota | `cells/ota.spice` | nMOS-input folded cascode with switched-capacitor CMFB |
 | tgate, gaplatch | `cells/tgate.spice`, `cells/gaplatch.spice` | transmission gate; latch open only in the gap, while φ1 and φ2 are both low |
@@ -51,44 +51,52 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-Every figure below comes from the schematic, because the sensing element is not drawn yet. The short benches' figures are from the clean-clone CI run of e84c766, and the run of f55194f repeated them (CPU table below). Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
+The sensing element is drawn (next section), and every bench that holds it simulates Magic's extraction of the layout with parallel fingers merged and its wiring capacitance, while the reference, the OTAs, the preamplifier, the comparator and the clock generator are simulated from their schematics. The figures below are from the clean-clone CI run of 00a728c, which judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. In the last column, "extracted" marks a bench that holds the extracted element alone, and "mixed" one that holds the extracted element with schematic cells. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0031 | tt, seed 4 |
-| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0075 | fast, seed 4 |
-| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.358 V | slow, seed 7 |
-| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.352 | slow, seed 8 |
-| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.620 | tt, seed 1 |
-| mu_mid: μ at the middle code, 25 °C | 0.405 to 0.495 | 0.411 to 0.490 | slow, fast |
-| element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 0.61 °C | slow, seed 6 |
-| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.08 °C | fast, seed 6 |
-| element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 6.8 | fast, seed 10 |
-| element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.036 °C | slow |
-| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 78.6° | tt |
-| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 80.4° | tt |
-| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.3° | slow |
-| pm_element: the element's regulation loop | ≥ 60° | 78.4° | tt |
-| pm_reference: the reference's vcmo buffer loop | ≥ 60° | 63.1° | fast |
-| ota_gain: OTA DC gain | ≥ 54 dB | 67.4 dB | fast |
-| ota_gain_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 54 dB | 57.8 dB | slow at 125 °C |
-| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 49 mV | slow |
-| ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.45 mV | fast |
-| startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner |
-| startup_fast, startup_slow: the same on a 5 µs and a 10 ms ramp | ≤ 100 µs | 40.9 µs, 0 µs | fast, every corner |
-| startup_off: start-up branch current after the ramp | ≤ 2.5 nA | 0.11 nA | fast |
-| clock_gap_min, clock_gap_max: shortest and longest non-overlap gap, with the real switch load | 40 to 120 ns | 58.9 to 90.1 ns | fast, slow |
-| clock_early: early phase lead | ≥ 5 ns | 11.1 ns | fast |
-| comparator_ok, latch_ok: comparator and gap latch checks | 1 | 1 | every corner |
-| comparator_decision: fall of φ2 to decision | ≤ 40 ns | 16.3 ns | slow |
-| preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT at the real vcmp | ≥ 0 mV | 83 mV, 338 mV | slow |
-| preamp_pair_headroom_hot: the pair at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 110 mV | slow at 125 °C |
+| row | limit | worst | where | netlist |
+|---|---|---|---|---|
+| analog_trim: \|μ − 0.450\| at the best R3 code, 25 °C | ≤ 0.005 | 0.0036 | fast, seed 9 | extracted |
+| trim_step: largest μ step between adjacent codes, 25 °C | ≤ 0.008 | 0.0077 | fast, seed 8 | extracted |
+| vptat_max: Vptat at 125 °C with the chosen code | ≤ 0.55 V | 0.365 V | slow, seed 6 | extracted |
+| mu_low: μ at −40 °C with the chosen code | ≥ 0.2 | 0.353 | slow, seed 2 | extracted |
+| mu_high: μ at 125 °C with the chosen code | ≤ 0.8 | 0.615 | slow, seed 7 | extracted |
+| mu_mid: μ at the middle code, 25 °C | 0.405 to 0.495 | 0.411 to 0.492 | slow, fast | extracted |
+| element_residual: the element's own reading, −40 to 125 °C, after the 25/125 °C fit with the fixed constant | ≤ 0.8 °C | 0.68 °C | slow, seed 7 | extracted |
+| element_supply: that reading from 1.08 to 1.32 V at 27 °C | ≤ 0.5 °C | 0.09 °C | fast, seed 8 | extracted |
+| element_saturation: the sensing pair's smallest VSD over kT/q | ≥ 6 | 7.0 | fast, seed 10 | extracted |
+| element_noise: Vptat − μ·Vref, 1 Hz to 500 Hz, estimated from .noise | ≤ 0.05 °C rms | 0.036 °C | slow | extracted |
+| startup: settling after a 1 ms supply ramp, checked against the DC working point | ≤ 100 µs | 0 µs | every corner | extracted |
+| startup_fast, startup_slow: the same on a 5 µs and a 10 ms ramp | ≤ 100 µs | 40.5 µs, 0 µs | fast, every corner | extracted |
+| startup_off: start-up branch current after the ramp | ≤ 2.5 nA | 0.086 nA | fast | extracted |
+| pm_element: the element's regulation loop | ≥ 60° | 76.8° | tt | mixed |
+| pm_integrator1: OTA on the first integrator's load | ≥ 60° | 78.5° | tt | mixed |
+| pm_integrator2: OTA on the second integrator's load | ≥ 60° | 80.3° | tt | mixed |
+| pm_common_mode: each OTA's CMFB loop | ≥ 45° | 75.2° | slow | mixed |
+| pm_reference: the reference's vcmo buffer loop | ≥ 60° | 62.8° | fast | mixed |
+| ota_gain: OTA DC gain | ≥ 54 dB | 66.0 dB | fast | mixed |
+| ota_gain_hot: the same at ss, 1.08 V and 125 °C, a crossed corner | ≥ 54 dB | 57.3 dB | slow at 125 °C | mixed |
+| ota_tail_headroom: first OTA's tail VDS − VDSAT | ≥ 0 mV | 43 mV | slow | mixed |
+| ota_offset: σ of the first OTA's input offset over ten seeds | ≤ 0.5 mV | 0.34 mV | fast | mixed |
+| clock_gap_min, clock_gap_max: shortest and longest non-overlap gap, with the real switch load | 40 to 120 ns | 58.9 to 90.1 ns | fast, slow | mixed |
+| clock_early: early phase lead | ≥ 5 ns | 11.1 ns | fast | mixed |
+| comparator_ok, latch_ok: comparator and gap latch checks | 1 | 1 | every corner | mixed |
+| comparator_decision: fall of φ2 to decision | ≤ 40 ns | 15.6 ns | slow | mixed |
+| preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT at the real vcmp | ≥ 0 mV | 81 mV, 338 mV | slow | mixed |
+| preamp_pair_headroom_hot: the pair at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 112 mV | slow at 125 °C | mixed |
 
-The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4512 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt and writes `python/cistherm/curvature.py`.
+The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4239 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt, now on the extracted element, and writes `python/cistherm/curvature.py`.
+
+### Layout of the sensing element
+
+![Layout of the sensing element](doc/element_layout.png)
+
+`layout/element.tcl` draws the element in Magic as three blocks under one top cell. The mirror array across the top holds every pMOS on the mirror gate, 55 units of two 2u/8u fingers in series, in five rows of eleven placed symmetric about the array's centre, so that a linear gradient in either direction cancels in each group's ratio to M4, with a dummy unit at both ends of each row. Under it on the left, the sensing pair is drawn as M1 M2 M2 M1 in their own n-wells tied to their sources, then M6 in its own well, and the error amplifier's two input stacks in one strip ordered A A A B B B B B B A A A, with the bias devices, the start-up and the loads. On the right, R1, R0, R2 and R3's fixed part are 17 bars of one 1 µm rppd unit, interleaved so that each resistor's positions average to the array's centre, with a dummy bar at each end. The 16 tap steps, the tap tree and the trim inverters sit below them. The four 20 × 20 µm plates of Cc sit under the core, and one channel between the blocks and the array carries every joining net. Every port and every inner net that a bench probes (lift, sa, s1, sb, na, tail, nb, su) is labelled in the top cell.
+
+`signoff run signoff/element.toml` judges the drawn element alone: the kit's KLayout DRC with zero errors, LVS by netgen against `cells/element.spice`, and the extraction, with one row of its own, μ's distance from 0.450 at the best code at 25 °C (0.0028 at worst, at slow, CI run of 00a728c). The same run gives the element's area, element.area_um2 = 52,712 µm², and its wiring capacitance, element.wiring_fF = 2,306 fF. A planted layout fault, one M5 unit of the mirror pattern placed as an M7 unit, is caught by LVS.
 
 ### Whole-circuit runs outside CI
 
-The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
+The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below predate the drawn element and used its schematic, and they have not been repeated on the extraction. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
@@ -126,12 +134,14 @@ The element holds 79 MOS and 33 rppd (R1, R0, R2 and R3's fixed part in 5, 5, 4 
 
 ## Tools and commands
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3, Python 3 with NumPy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); on the present circuit it stops with "timestep too small" at 118.5 µs after about 13 CPU-minutes |
-| `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner, in about SUPPLYCPU CPU-minutes |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); with the schematic element (commit 985f156) it stopped with "timestep too small" at 118.5 µs after about 13 CPU-minutes |
+| `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner, in about 31 CPU-minutes on the schematic element (commit 985f156) |
+| `make layout` | draws the sensing element in Magic and writes `build/layout/element.gds` and its extraction with parallel fingers merged, `build/layout/element_extracted.spice`, which the benches simulate |
+| `make picture` | redraws `doc/element_layout.png` from the GDS |
 | `make crossed` | the short benches with the passives against the transistors, outside CI |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
@@ -150,11 +160,12 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | one 200-cycle sensor run on 985f156 (tt, slow and fast at 125 °C through), `signoff sim benches/whole_circuit.toml sensor` of 2026-12-21, up to eighteen runs sharing the machine | 38, 37 and 39 min | about 44 min |
 | one supply run on 985f156 at tt (two 64-cycle conversions), the same day | 31 min | 32 min 28 s |
 | `.ci/run` in a clean clone of f55194f, 2026-12-21 | 20 min | 4 min 1 s |
+| `.ci/run` in a clean clone of 00a728c, 2026-12-21, with the drawn element (layout, DRC, LVS and extraction included) | 24 min | 5 min 11 s |
 
 A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). A sensor run now takes 37 to 39 CPU-minutes where it runs through, and six of the nine sensor points and two of the three supply points stop, so the whole-circuit benches stay out of CI. The design notes give where the time goes and what was tried.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. The sensing element is not drawn yet, so every figure above comes from the schematic. Every row of the short benches is met at the three corners and over the mismatch seeds, including the element's own rows and the two crossed-corner rows at ss and 125 °C. Outside CI, `make crossed` runs the short benches with the passives against the transistors. There the element residual misses at ss with best-case resistors (1.06 °C), and so does the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors (50.2 dB against 54 dB), both listed as `crossed_passives`.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. Every row of the short benches is met at the three corners and over the mismatch seeds on the extracted element, including the element's own rows and the two crossed-corner rows at ss and 125 °C, and the drawn element passes DRC, LVS and its own row. Outside CI, `make crossed` runs the short benches with the passives against the transistors. There the element residual misses at ss with best-case resistors (0.98 °C), and so does the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors (50.2 dB against 54 dB), both listed as `crossed_passives`.
 
 The whole-circuit benches convert correctly where ngspice runs through, but a run still costs about 38 CPU-minutes against 25, most points stop on the simulator's defect, and several of their own rows are missed (above). They stay out of CI until both are solved, and function_typical, mu_tracking, power and supply stand in the pending list with what was measured. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
