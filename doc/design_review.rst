@@ -301,7 +301,7 @@ The landed project was read again once the element held its rows at every corner
      - signoff's own extraction writes every drawn finger as a device, about 298 for the element.
      - Serious
      - The drawn element is to be simulated from Magic's extraction with parallel devices merged, given as its ``extracted`` netlist. Each group's middle nodes are one net in the schematic already.
-     - ``element_layout`` in the pending list, with the drawing of the element.
+     - The ``extracted`` netlist that ``make layout`` writes, which the pex check of ``signoff/element.toml`` and ``signoff/cistherm.toml`` matches against the schematic before any bench simulates it.
    * - W6
      - Merging deals every later mismatch sample anew.
      - Minor
@@ -321,12 +321,12 @@ The landed project was read again once the element held its rows at every corner
      - The element's resistor pieces counted missing contact heads as body, 5.8 % against LVS's 1 %, and Cc was beyond Magic's 30 µm generator limit.
      - Serious
      - Each piece is written as it will be drawn, a whole number of 4.55 µm units long, and Cc is four 20 × 20 µm plates.
-     - ``element_layout`` in the pending list, whose LVS will judge it.
+     - The drawn bars carry the schematic's lengths, and the extraction carries them into every bench that holds the element, whose trim rows judge the resistances. LVS in ``signoff/element.toml`` matches the devices but does not compare resistor bodies. Cc is drawn as four 20 × 20 µm plates.
    * - M2
      - The simulated extraction would be larger than the budget assumes.
      - Serious
      - Each group's middle nodes are one net, and the resistor pieces are few and long (33 rppd in the element).
-     - ``element_layout`` in the pending list.
+     - The extraction holds 79 MOS and 37 rppd with parallel fingers merged and shorted dummy transistors dropped. No whole-circuit run on it is in CI yet, so ``whole_circuit_cpu`` stays in the pending list.
    * - M3
      - The start-up bench read device currents by instance name, which an extraction does not have.
      - Serious
@@ -341,7 +341,7 @@ The landed project was read again once the element held its rows at every corner
      - Two planted faults would not be caught as offered.
      - Minor
      - For the layout and model work: the layout fault in the element's own configuration with fails = "lvs", and the model fault aimed at resolution.
-     - ``fault_layout`` and ``fault_model_circuit`` in the pending list.
+     - The layout fault in ``signoff/element.toml``, caught by lvs, and ``fault_model_circuit`` in the pending list.
 
 Review of the buffered reference and the new clock generator
 -------------------------------------------------------------

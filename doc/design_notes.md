@@ -116,7 +116,7 @@ The element is drawn by `layout/element.tcl` as three subcells and a top cell: t
 
 **The extracted element converged to a false point.** Magic gives each resistor body a node of its own that is joined to nothing but capacitors, which left the DC solution singular. ngspice then fell back to a transient op, and the trim bench at tt found μ = 0.335 at the middle code instead of 0.455, with sa and sb 35 mV apart. `layout/netlist.py` splits each body's capacitors between the resistor's two ends (336 fF of the 2,232 fF in all), and the extraction then gives 0.2477 V for Vptat against 0.2477 V on the schematic at tt and 25 °C (scratch deck with the trim bench's loads).
 
-**μ at the middle code rose above its window at fast.** The mirror's output units were drawn as 2 µm fingers like the core unit, where the schematic had 4 µm fingers, and the narrower fingers raised M5's current against M7's. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid. R3's fixed part went from 62 to 61 units, and the trim bench on the extraction now gives 0.4127 at slow and 0.4921 at fast (`signoff sim signoff/cistherm.toml trim --corner slow` and `--corner fast`, 2026-12-21). κ was refitted on the extraction's nominal run at tt, from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
+**μ at the middle code rose above its window at fast.** The mirror's output units (M5, M7, the bias outputs and the lift source) were drawn as 2 µm fingers like M3 and M4, where the schematic had 4 µm fingers, and the narrower fingers raised their current against I1 by 5 % (0.499 against 0.475 µA for one bias output at tt and 25 °C, scratch deck of the schematic with the trim bench's loads). Vptat rose in proportion, while Vref, mostly VSG6, rose less, so μ rose. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid. R3's fixed part went from 62 to 61 units, and the trim bench on the extraction now gives 0.4127 at slow and 0.4921 at fast (`signoff sim signoff/cistherm.toml trim --corner slow` and `--corner fast`, 2026-12-21). κ was refitted on the extraction's nominal run at tt, from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
 
 ## Crossed corners
 
