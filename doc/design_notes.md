@@ -118,6 +118,8 @@ The element is drawn by `layout/element.tcl` as three subcells and a top cell: t
 
 **μ at the middle code rose above its window at fast.** The mirror's output units (M5, M7, the bias outputs and the lift source) were drawn as 2 µm fingers like M3 and M4, where the schematic had 4 µm fingers, and the narrower fingers raised their current against I1 by 5 % (0.499 against 0.475 µA for one bias output at tt and 25 °C, scratch deck of the schematic with the trim bench's loads). Vptat rose in proportion, while Vref, mostly VSG6, rose less, so μ rose. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid. R3's fixed part went from 62 to 61 units, and the trim bench on the extraction now gives 0.4127 at slow and 0.4921 at fast (`signoff sim signoff/cistherm.toml trim --corner slow` and `--corner fast`, 2026-12-21). κ was refitted on the extraction's nominal run at tt, from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
 
+**Every whole-circuit run on the extracted element stopped (open, simulator).** The three points that had run through on the schematic element and were run again on the extraction all stopped with "timestep too small" (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 3180fbf): the sensor bench at tt and 125 °C at 56.5 µs, the stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, each on a rising clock edge. Reruns of the same decks with `rusage` to just before each stop counted 18,669 and 67,468 Newton iterations in the last 2 ns of the two sensor runs and 138,084 in the last microsecond of the supply run, so each ended in a long run of failed Newton solves, far more than the 1,000 to 1,200 iterations at the last point of the schematic-element stops. The extraction has no node without a DC path. As for every stop, no time was spent on its cause beyond that count, and the schematic-element runs stand in for the rows (pending list).
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow (2026-12-20, schematic, nominal devices). The temperature and supply crossings ran as `signoff sim signoff/cistherm.toml BENCH --corner slow --at temp=125` and `--corner fast --at temp=-40 --at vdd=1.08`, and the passives against the transistors as `make crossed` (benches/crossed.toml, corners slow_rbest: ss, 1.08 V, −40 °C with best-case resistors and capacitors, and fast_rworst: ff, 1.32 V, 125 °C with worst-case ones). The trim bench runs at 25 °C in each case and sweeps the temperature itself.
