@@ -51,7 +51,7 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-The sensing element is drawn (next section), and every bench that holds it simulates Magic's extraction of the layout with parallel fingers merged and its wiring capacitance, while the reference, the OTAs, the preamplifier, the comparator and the clock generator are simulated from their schematics. The figures below are from the clean-clone CI run of 00a728c, and the run of bb601be repeated them. Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. In the last column, "extracted" marks a bench that holds the extracted element alone, and "mixed" one that holds the extracted element with schematic cells. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
+The sensing element is drawn (Layout of the sensing element, below), and every bench that holds it simulates Magic's extraction of the layout with parallel fingers merged and its wiring capacitance, while the reference, the OTAs, the preamplifier, the comparator and the clock generator are simulated from their schematics. The figures below are from the clean-clone CI run of 00a728c, and the run of bb601be repeated them. Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. In the last column, "extracted" marks a bench that holds the extracted element alone, and "mixed" one that holds the extracted element with schematic cells. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
