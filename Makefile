@@ -27,7 +27,7 @@ build/rtl/cistherm_%.vvp: $(RTL)
 # the drawn element, its GDS and its extraction with parallel fingers merged
 layout: build/layout/element.gds build/layout/element_extracted.spice
 
-build/layout/element.gds build/layout/element_extracted.spice: layout/element.tcl layout/extblock.py layout/netlist.py
+build/layout/element.gds build/layout/element_extracted.spice &: layout/element.tcl layout/extblock.py layout/netlist.py
 	@mkdir -p build/layout
 	rm -f build/layout/element*.gds build/layout/element*.spice
 	cd build/layout && $(MAGIC) ../../layout/element.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }

@@ -80,6 +80,13 @@ proc mos {type x y w items} {
     return [list $cx $gx [expr {$pos + 0.07}]]
 }
 
+# metal2 track 0.4 um wide through a list of x positions
+proc hwire {y xs} {
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    r m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+}
+
 # poly contact centred at the contact grid point nearest (x, y), in a poly pad
 # and a metal1 pad
 proc pcon {x y} {
@@ -486,9 +493,11 @@ proc core_ring {kind x1 y1 x2 y2} {
     }
 }
 
-# draw a horizontal metal2 track
-proc core_track {y x1 x2} {
-    r m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+# join a net's riser to a track that runs out to x
+proc core_join {risers net y x} {
+    set xr [dict get $risers $net]
+    hwire $y [list $xr $x]
+    via 2 $xr $y
 }
 
 # draw a vertical metal3 riser of width w
@@ -626,14 +635,10 @@ proc draw_core {} {
     core_unit_source $a2 $ys1
     core_unit_source $b $ysb1
     set xend1 [expr {[dict get $a2 cx2] + 0.08}]
-    core_track $yvs1 [dict get $xr vss_sense] $xend1
-    core_track $ys1 [dict get $xr s1] $xend1
-    core_track $ysb1 [dict get $xr sb] [expr {[dict get $b cx2] + 0.08}]
-    core_track $ylift1 [dict get $xr lift] [lindex [dict get $a2 gates] end-1]
-    via 2 [dict get $xr vss_sense] $yvs1
-    via 2 [dict get $xr s1] $ys1
-    via 2 [dict get $xr sb] $ysb1
-    via 2 [dict get $xr lift] $ylift1
+    core_join $xr vss_sense $yvs1 $xend1
+    core_join $xr s1 $ys1 $xend1
+    core_join $xr sb $ysb1 [expr {[dict get $b cx2] + 0.08}]
+    core_join $xr lift $ylift1 [lindex [dict get $a2 gates] end-1]
 
     # draw M6
     puts "core: M6"
@@ -646,12 +651,9 @@ proc draw_core {} {
     core_unit_source $m6 $ys6
     core_unit_gate $m6 $yg6
     set xend2 [expr {[dict get $m6 cx2] + 0.08}]
-    core_track $yvs2 [dict get $xr vss_sense] $xend2
-    core_track $ys6 [dict get $xr s6] $xend2
-    core_track $yg6 [dict get $xr vss_sense] [lindex [dict get $m6 gates] end-1]
-    via 2 [dict get $xr vss_sense] $yvs2
-    via 2 [dict get $xr s6] $ys6
-    via 2 [dict get $xr vss_sense] $yg6
+    core_join $xr vss_sense $yvs2 $xend2
+    core_join $xr s6 $ys6 $xend2
+    core_join $xr vss_sense $yg6 [lindex [dict get $m6 gates] end-1]
 
     # open the nMOS area
     puts "core: error amplifier"
@@ -699,10 +701,8 @@ proc draw_core {} {
         }
         incr k
     }
-    core_track $ysa [dict get $xr sa] [lindex $gates end]
-    core_track $ysb [dict get $xr sb] [lindex $gates 8]
-    via 2 [dict get $xr sa] $ysa
-    via 2 [dict get $xr sb] $ysb
+    core_join $xr sa $ysa [lindex $gates end]
+    core_join $xr sb $ysb [lindex $gates 8]
 
     # join stack columns to tracks
     set nets {na a2 a1 tail b1 b2 amp b2 b1 tail a1 a2 na}
@@ -736,11 +736,10 @@ proc draw_core {} {
     via 1 $g $ysu3
     set ylift3 [snapv [expr {$ys + 0.25}]]
     via 1 [lindex $st_cols 0] $ylift3
-    core_track $ylift3 [dict get $xr lift] [lindex $st_cols 0]
-    via 2 [dict get $xr lift] $ylift3
+    core_join $xr lift $ylift3 [lindex $st_cols 0]
     set xpg [snapv [expr {[lindex $st_cols 1] + 0.9}]]
     via 1 [lindex $st_cols 1] $ylift3
-    core_track $ylift3 [lindex $st_cols 1] $xpg
+    hwire $ylift3 [list [lindex $st_cols 1] $xpg]
     via 2 $xpg $ylift3
 
     # draw Mbn, Mt and Mdet
@@ -763,16 +762,15 @@ proc draw_core {} {
     r m1 [expr {$c - 0.08}] $ytl [expr {$c + 0.08}] [expr {$ys + 0.5}]
     set xtail [snapv $c]
     core_stack $c $ytl
-    core_track $yvss3 [expr {$cx1 + 0.08}] [lindex $s_cols 7]
+    hwire $yvss3 [list [expr {$cx1 + 0.08}] [lindex $s_cols 7]]
     via 1 [expr {$cx1 + 0.08}] $yvss3
 
     # close the p-tap ring
     set cy2 [snapc [expr {$ypcs + 0.75}]]
     core_ring p $cx1 $cy1 $xring $cy2
     set yvss [snapv [expr {$y0 + 5.0}]]
-    core_track $yvss [dict get $xr vss] [expr {$cx1 + 0.08}]
+    core_join $xr vss $yvss [expr {$cx1 + 0.08}]
     via 1 [expr {$cx1 + 0.08}] $yvss
-    via 2 [dict get $xr vss] $yvss
     set top3 [expr {$cy2 + 0.23}]
 
     # open the vdd well
@@ -822,9 +820,9 @@ proc draw_core {} {
     set xsu [snapv [expr {$xc1 + 1.2}]]
     r m1 [expr {$xc1 - 0.05}] [expr {$yb - 0.05}] [expr {$xc1 + 0.75}] [expr {$yb + 0.21}]
     via 1 [expr {$xc1 + 0.6}] [expr {$yb + 0.08}]
-    core_track [snapv [expr {$yb + 0.08}]] [expr {$xc1 + 0.6}] $xsu
+    hwire [snapv [expr {$yb + 0.08}]] [list [expr {$xc1 + 0.6}] $xsu]
     via 2 $xsu [expr {$yb + 0.08}]
-    core_track $ysu3 [lindex $st_gates 0] $xsu
+    hwire $ysu3 [list [lindex $st_gates 0] $xsu]
     via 2 $xsu $ysu3
 
     # draw Mc and Md
@@ -839,7 +837,7 @@ proc draw_core {} {
     set xamp [snapv [expr {$c + 1.0}]]
     set yamp [snapv [expr {$yb + 0.75}]]
     via 1 $c $yamp
-    core_track $yamp $c $xamp
+    hwire $yamp [list $c $xamp]
     via 2 $xamp $yamp
 
     # close ring and well
@@ -853,7 +851,7 @@ proc draw_core {} {
     dict lappend span tail $xtail
     dict lappend span amp $xamp
     dict for {net xlist} $span {
-        core_track [dict get $ytrack $net] [tcl::mathfunc::min {*}$xlist] [tcl::mathfunc::max {*}$xlist]
+        hwire [dict get $ytrack $net] $xlist
     }
     via 2 $xtail [dict get $ytrack tail]
     via 2 $xna [dict get $ytrack na]
@@ -1126,13 +1124,6 @@ set caps_at {96 12}
 # channel track k on the via grid
 proc track {k} {
     expr {(303 + 2 * $k) * 0.41 + 0.095}
-}
-
-# metal2 track through a list of x positions
-proc hwire {y xs} {
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    r m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
 }
 
 # metal3 stub of a pin's width from a pin edge to a track, with its via2

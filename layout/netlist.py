@@ -32,13 +32,12 @@ for line in lines:
         nets.update(clean(token) for token in line.split()[1:] if "=" not in token)
 
 # find each subcell instance and each rppd body inside it
-instances = {}
+instances = []
 for line in open(os.path.join(build, "element.ext")):
     if line.startswith("use "):
-        _, cell, instance = line.split()[:3]
-        instances[cell] = instance
+        instances.append(tuple(line.split()[1:3]))
 owner = {}
-for cell, instance in instances.items():
+for cell, instance in instances:
     path = os.path.join(build, cell + ".ext")
     if not os.path.exists(path):
         continue
@@ -50,7 +49,7 @@ for cell, instance in instances.items():
         flat = []
         for local in ends:
             candidates = [clean(f"{instance}/{local}"), clean(local)]
-            candidates += [clean(f"{other}/{local}") for other in instances.values()]
+            candidates += [clean(f"{other}/{local}") for _, other in instances]
             found = [c for c in candidates if c in nets]
             if not found:
                 sys.exit(f"error: no flat net for {cell} {local}")
