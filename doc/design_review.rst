@@ -301,7 +301,7 @@ The landed project was read again once the element held its rows at every corner
      - signoff's own extraction writes every drawn finger as a device, about 298 for the element.
      - Serious
      - The drawn element is to be simulated from Magic's extraction with parallel devices merged, given as its ``extracted`` netlist. Each group's middle nodes are one net in the schematic already.
-     - The ``extracted`` netlist that ``make layout`` writes, which the pex check of ``signoff/element.toml`` and ``signoff/cistherm.toml`` matches against the schematic before any bench simulates it.
+     - ``element_trim`` in ``signoff/element.toml`` and every row of the trim, noise, startup, stability, offset and clocks benches in ``signoff/cistherm.toml``, judged on the ``extracted`` netlist that ``make layout`` writes, which the pex check of both configurations matches against the schematic.
    * - W6
      - Merging deals every later mismatch sample anew.
      - Minor
@@ -321,7 +321,7 @@ The landed project was read again once the element held its rows at every corner
      - The element's resistor pieces counted missing contact heads as body, 5.8 % against LVS's 1 %, and Cc was beyond Magic's 30 µm generator limit.
      - Serious
      - Each piece is written as it will be drawn, a whole number of 4.55 µm units long, and Cc is four 20 × 20 µm plates.
-     - The drawn bars carry the schematic's lengths, and the extraction carries them into every bench that holds the element, whose trim rows judge the resistances. LVS in ``signoff/element.toml`` matches the devices but does not compare resistor bodies. Cc is drawn as four 20 × 20 µm plates.
+     - The drawn bars carry the schematic's lengths, and the extraction carries them into every bench that holds the element, where ``analog_trim``, ``trim_step``, ``mu_mid`` and ``element_residual`` judge the resistances. LVS in ``signoff/element.toml`` matches the devices but does not compare resistor bodies. Cc is drawn as four 20 × 20 µm plates.
    * - M2
      - The simulated extraction would be larger than the budget assumes.
      - Serious

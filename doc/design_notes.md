@@ -114,11 +114,11 @@ The element is drawn by `layout/element.tcl` as three subcells and a top cell: t
 
 **The ladder's inverters floated off vdd (LVS).** A metal4 link landed on the channel's metal2 vdd track with only a via3, so the n-well of the trim inverters and their sources sat on a net of their own. LVS reported that net, and a via2 now joins the link to the track.
 
-**The extracted element converged to a false point.** Magic gives each resistor body a node of its own that is joined to nothing but capacitors, which left the DC solution singular. ngspice then fell back to a transient op, and the trim bench at tt found μ = 0.335 at the middle code instead of 0.455, with sa and sb 35 mV apart. `layout/netlist.py` splits each body's capacitors between the resistor's two ends (336 fF of the 2,232 fF in all), and the extraction then gives 0.2477 V for Vptat against 0.2477 V on the schematic at tt and 25 °C (scratch deck with the trim bench's loads).
+**The extracted element converged to a false point.** Magic gives each resistor body a node of its own that is joined to nothing but capacitors, which left the DC solution singular. ngspice then fell back to a transient op, and the trim bench at tt found μ = 0.335 at the middle code instead of 0.455, with sa and sb 35 mV apart (`signoff run signoff/element.toml`, the first run on the extraction, 2026-12-21, commit 784c053's layout). `layout/netlist.py` splits each body's capacitors, 336 fF in all, between the resistor's two ends, and the extraction then gives 0.2477 V for Vptat against 0.2477 V on the schematic at tt and 25 °C (scratch deck with the trim bench's loads).
 
-**μ at the middle code rose above its window at fast.** The mirror's output units (M5, M7, the bias outputs and the lift source) were drawn as 2 µm fingers like M3 and M4, where the schematic had 4 µm fingers, and the narrower fingers raised their current against I1 by 5 % (0.499 against 0.475 µA for one bias output at tt and 25 °C, scratch deck of the schematic with the trim bench's loads). Vptat rose in proportion, while Vref, mostly VSG6, rose less, so μ rose. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid. R3's fixed part went from 62 to 61 units, and the trim bench on the extraction now gives 0.4127 at slow and 0.4921 at fast (`signoff sim signoff/cistherm.toml trim --corner slow` and `--corner fast`, 2026-12-21). κ was refitted on the extraction's nominal run at tt, from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
+**μ at the middle code rose above its window at fast.** The mirror's output units (M5, M7, the bias outputs and the lift source) were drawn as 2 µm fingers like M3 and M4, where the schematic had 4 µm fingers, and the narrower fingers raised their current against I1 by 5 % (0.499 against 0.475 µA for one bias output at tt and 25 °C, scratch deck of the schematic with the trim bench's loads). Vptat rose in proportion, while Vref, mostly VSG6, rose less, so μ rose. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid (`signoff sim signoff/cistherm.toml trim --corner fast`, 2026-12-21, commit 784c053). R3's fixed part went from 62 to 61 units, and mu_mid on the extraction now spans 0.411 at slow to 0.492 at fast (clean-clone CI run of bb601be). κ was refitted with `tools/fit_curvature.py` on the extraction's nominal trim run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --at temp=25 --samples 0`, 2026-12-21), from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
 
-**Every whole-circuit run on the extracted element stopped (open, simulator).** The three points that had run through on the schematic element and were run again on the extraction all stopped with "timestep too small" (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 3180fbf): the sensor bench at tt and 125 °C at 56.5 µs, the stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, each on a rising clock edge. Reruns of the same decks with `rusage` to just before each stop counted 18,669 and 67,468 Newton iterations in the last 2 ns of the two sensor runs and 138,084 in the last microsecond of the supply run, so each ended in a long run of failed Newton solves, far more than the 1,000 to 1,200 iterations at the last point of the schematic-element stops. The extraction has no node without a DC path. As for every stop, no time was spent on its cause beyond that count, and the schematic-element runs stand in for the rows (pending list).
+**Every whole-circuit run on the extracted element stopped (open, simulator).** The three points that had run through on the schematic element and were run again on the extraction all stopped with "timestep too small" (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 3180fbf): the sensor bench at tt and 125 °C at 56.5 µs, the stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, each on a rising clock edge. Reruns of the same decks with `rusage`, to the stop and to the last time point that ngspice printed before it, counted 18,637, 67,406 and 135,310 Newton iterations over the last 10, 16 and 5 accepted time points, all within 0.2 ps of the stop, so each ended in a long run of failed Newton solves at steps near 1e-19 s, far more than the 1,000 to 1,200 iterations at the last point of the schematic-element stops. The extraction has no node without a DC path. As for every stop, no time was spent on its cause beyond that count, and the schematic-element runs stand in for the rows (pending list).
 
 ## Crossed corners
 
