@@ -51,7 +51,7 @@ A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data
 
 ## Results
 
-The sensing element is drawn (Layout of the sensing element, below), and every bench that holds it simulates Magic's extraction of the layout with parallel fingers merged and its wiring capacitance, while the reference, the OTAs, the preamplifier, the comparator and the clock generator are simulated from their schematics. The figures below are from the clean-clone CI run of 00a728c, and the run of bb601be repeated them. Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. In the last column, "extracted" marks a bench that holds the extracted element alone, and "mixed" one that holds the extracted element with schematic cells. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
+The sensing element is drawn (Layout of the sensing element, below), and every bench that holds it simulates Magic's extraction of the layout with parallel fingers merged and its wiring capacitance, while the reference, the OTAs, the preamplifier, the comparator and the clock generator are simulated from their schematics. The figures below are from the clean-clone CI run of 00a728c, and the runs of bb601be and ec244c1 repeated them. Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. In the last column, "extracted" marks a bench that holds the extracted element alone, and "mixed" one that holds the extracted element with schematic cells. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
@@ -162,6 +162,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `.ci/run` in a clean clone of f55194f, 2026-12-21 | 20 min | 4 min 1 s |
 | `.ci/run` in a clean clone of 00a728c, 2026-12-21, with the drawn element (layout, DRC, LVS and extraction included) | 24 min | 5 min 11 s |
 | `.ci/run` in a clean clone of bb601be, 2026-12-21 | 26 min | 5 min 23 s |
+| `.ci/run` in a clean clone of ec244c1 beside the project, with the lock compared, 2026-12-21 | 26 min | 5 min 36 s |
 
 A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). The 200-cycle figures above are of the schematic element, because no whole-circuit run on the extracted element has reached its end: the three points run on it stopped at 56.5 to 101.5 µs (commit 3180fbf, above). A sensor run now takes 37 to 39 CPU-minutes where it runs through, and six of the nine sensor points and two of the three supply points stop, so the whole-circuit benches stay out of CI. The design notes give where the time goes and what was tried.
 
