@@ -90,7 +90,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
    * - R3
      - The handshake was undefined, so a host holding start high could start a second conversion and read a partial sum.
      - Serious
-     - One conversion runs per rising start, start is ignored while busy, and done and the data register hold until the next accepted start.
+     - One conversion runs per rising start, and one when start is already high as rst_n is released; start is ignored while busy, and done and the data register hold until the next accepted start.
      - ``tests/test_ctrl.py`` holds start high through and after a conversion and raises it again while busy.
 
 Review of the first landed circuit

@@ -41,13 +41,13 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 1 MHz conversion clock; high is φ1 (sampling), low is φ2 (integration) |
 | rst_n | input | asynchronous reset of the logic, active low |
-| start | input | a rising edge starts one conversion; it is ignored while busy |
+| start | input | a rising edge starts one conversion, and so does a start already high when rst_n is released; it is ignored while busy |
 | trim[3:0] | input | R3 tap, 1.5 % of R3 a step, code 8 in the middle |
 | busy | output | high from the accepted start to the end of the conversion |
 | done | output | high from the end of a conversion until the next accepted start |
 | data[19:0] | output | double sum of the applied selections, held until the next accepted start |
 
-A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. While idle, the integrators are held in reset, and they are released after φ1 of the first counted cycle, whose selection is forced to V0. The element needs up to 51 µs after a 5 µs supply ramp before its μ is within 8·10⁻⁴ of its final value, so the benches raise start 55.2 µs after the ramp begins and run the clock for five idle cycles before it. The clock may be stopped while the IP is idle.
+A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. A start that is already high when rst_n is released also starts one conversion. While idle, the integrators are held in reset, and they are released after φ1 of the first counted cycle, whose selection is forced to V0. The element needs up to 51 µs after a 5 µs supply ramp before its μ is within 8·10⁻⁴ of its final value, so the benches raise start 55.2 µs after the ramp begins and run the clock for five idle cycles before it. The clock may be stopped while the IP is idle.
 
 ## Results
 
@@ -96,7 +96,7 @@ The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fit
 
 ### Whole-circuit runs outside CI
 
-The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below predate the drawn element and used its schematic. On the extraction, the three points that had run through here were run again, and all three stopped with "timestep too small" (the sensor bench at tt and 125 °C at 56.5 µs, its stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, commit 3180fbf), so the schematic-element runs stand in for the rows. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
+The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below predate the drawn element and used its schematic. On the extraction, the three points that had run through here were run again, and all three stopped with "timestep too small" (the sensor bench at tt and 125 °C at 56.5 µs, its stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, commit 3180fbf), so the schematic-element runs stand in for the sensor rows. The supply run below holds only for its bench's clock drive and stands in for no row. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
@@ -106,7 +106,7 @@ The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| supply, 27 °C | shift 0.086 °C (μ 0.449851 at 1.08 V, 0.449980 at 1.32 V), 31 CPU-min | stopped at 50.5 µs, "trouble with node vdd" (1,010) | stopped at 156.5 µs (1,212) |
+| supply, 27 °C | 0.086 °C on commit 985f156, with clk from a 2 ns-edge source through 1 kΩ; the shift depends on the clock's edges and is larger when clk comes from standard cells; not measured on the landed design; 31 CPU-min | stopped at 50.5 µs, "trouble with node vdd" (1,010) | stopped at 156.5 µs (1,212) |
 | sensor stand-in at xtrtol 2 | ran through at −40 °C (mu_error 8.1·10⁻⁴, 22.0 µW, 45 CPU-min) and 27 °C (mu_error 6.7·10⁻⁴, 28.3 µW, 44 CPU-min) | stopped at 51.6 µs (−40 °C) and 84.5 µs (27 °C) | stopped at 56.5 µs (−40 °C) and 71.5 µs (27 °C) |
 | supply stand-in at xtrtol 2 | not run, the supply bench ran through | stopped at 84.5 µs | stopped at 67.5 µs |
 
