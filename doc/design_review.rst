@@ -26,7 +26,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The first decision after a reset sees exactly zero input, so an unresolved comparator could put an unknown into sel and the decimator.
      - Serious
      - sel is forced to 0 in the first counted cycle, the decimator sums the applied sel, and bs is read as ``bs === 1``.
-     - ``tests/test_ctrl.py`` drives bs to x and checks sel. ``sensor_data`` in ``benches/whole_circuit.toml`` runs outside CI (``sensor_rows`` in the pending list), and the Icarus reset test of ``logic_reset`` is not built yet.
+     - The row ``handshake``, whose test drives bs to x and checks sel. ``sensor_data`` in ``benches/whole_circuit.toml`` runs outside CI (``sensor_rows`` in the pending list), and the Icarus reset test of ``logic_reset`` is not built yet.
    * - DR4
      - rst_int release and a sel change could reach the switches while a phase is on, leaving a start error of 87.5 mV in y1.
      - Serious
@@ -76,7 +76,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The planted-fault CPU time was undercounted, and a conversion had 1025 cycles.
      - Minor
      - The CPU table was corrected, and the reset moved into φ1 of the first counted cycle.
-     - ``tests/test_ctrl.py`` checks that a conversion of CYCLES cycles gives the double sum with the first cycle at 0. No row judges the CI time, which the README records by run.
+     - The row ``handshake``, whose test checks that a conversion of CYCLES cycles gives the double sum with the first cycle at 0. No row judges the CI time, which the README records by run.
    * - R1
      - OTA gain, settling, offset and leakage simulated at one temperature per corner look constant to the model, so the offset fit removes an error that the real trim turns into a wrong gain. Leakage of +4 °C at 125 °C only would leave 2.5 °C at −40 °C.
      - Serious
@@ -91,7 +91,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The handshake was undefined, so a host holding start high could start a second conversion and read a partial sum.
      - Serious
      - One conversion runs per rising start, and one when start is already high as rst_n is released; start is ignored while busy, and done and the data register hold until the next accepted start.
-     - ``tests/test_ctrl.py`` holds start high through and after a conversion and raises it again while busy.
+     - The row ``handshake``, whose test holds start high through and after a conversion and raises it again while busy. No test holds start high across a reset.
 
 Review of the first landed circuit
 ----------------------------------

@@ -96,7 +96,7 @@ The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fit
 
 ### Whole-circuit runs outside CI
 
-The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below predate the drawn element and used its schematic. On the extraction, the three points that had run through here were run again, and all three stopped with "timestep too small" (the sensor bench at tt and 125 °C at 56.5 µs, its stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, commit 3180fbf), so the schematic-element runs stand in for the sensor rows. The supply run below holds only for its bench's clock drive and stands in for no row. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
+The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below predate the drawn element and used its schematic. On the extraction, the three points that had run through here were run again, and all three stopped with "timestep too small" (the sensor bench at tt and 125 °C at 56.5 µs, its stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, commit 3180fbf), so the schematic-element runs stand in for the sensor rows. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|

@@ -118,7 +118,7 @@ The element is drawn by `layout/element.tcl` as three subcells and a top cell: t
 
 **μ at the middle code rose above its window at fast.** The mirror's output units (M5, M7, the bias outputs and the lift source) were drawn as 2 µm fingers like M3 and M4, where the schematic had 4 µm fingers, and the narrower fingers raised their current against I1 by 5 % (0.499 against 0.475 µA for one bias output at tt and 25 °C, scratch deck of the schematic with the trim bench's loads). Vptat rose in proportion, while Vref, mostly VSG6, rose less, so μ rose. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid (`signoff sim signoff/cistherm.toml trim --corner fast`, 2026-12-21, commit 784c053). R3's fixed part went from 62 to 61 units, and mu_mid on the extraction now spans 0.411 at slow to 0.492 at fast (clean-clone CI run of bb601be). κ was refitted with `tools/fit_curvature.py` on the extraction's nominal trim run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --at temp=25 --samples 0`, 2026-12-21), from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
 
-**Every whole-circuit run on the extracted element stopped (open, simulator).** The three points that had run through on the schematic element and were run again on the extraction all stopped with "timestep too small" (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 3180fbf): the sensor bench at tt and 125 °C at 56.5 µs, the stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, each on a rising clock edge. Reruns of the same decks with `rusage`, to the stop and to the last time point that ngspice printed before it, counted 18,637, 67,406 and 135,310 Newton iterations over the last 10, 16 and 5 accepted time points, all within 0.2 ps of the stop, so each ended in a long run of failed Newton solves at steps near 1e-19 s, far more than the 1,000 to 1,200 iterations at the last point of the schematic-element stops. The extraction has no node without a DC path. As for every stop, no time was spent on its cause beyond that count, and the schematic-element runs stand in for the sensor rows (pending list). The supply run of commit 985f156 holds only for its bench's clock drive, a 2 ns-edge source through 1 kΩ, and stands in for no row.
+**Every whole-circuit run on the extracted element stopped (open, simulator).** The three points that had run through on the schematic element and were run again on the extraction all stopped with "timestep too small" (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 3180fbf): the sensor bench at tt and 125 °C at 56.5 µs, the stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, each on a rising clock edge. Reruns of the same decks with `rusage`, to the stop and to the last time point that ngspice printed before it, counted 18,637, 67,406 and 135,310 Newton iterations over the last 10, 16 and 5 accepted time points, all within 0.2 ps of the stop, so each ended in a long run of failed Newton solves at steps near 1e-19 s, far more than the 1,000 to 1,200 iterations at the last point of the schematic-element stops. The extraction has no node without a DC path. As for every stop, no time was spent on its cause beyond that count, and the schematic-element runs stand in for the sensor rows and not for the supply row (pending list).
 
 ## Crossed corners
 
