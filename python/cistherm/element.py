@@ -23,12 +23,11 @@ import numpy as np
 from .bench import report, run
 from .curvature import KAPPA
 from .sinc2 import MU_NOMINAL
+from .trim import TRIM_COLD_C, TRIM_HOT_C, linearized, linearized_slope
 from .waves import WaveError, read_table
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 ZERO_CELSIUS_K = 273.15
-TRIM_COLD_C = 25.0
-TRIM_HOT_C = 125.0
 SWEEP_COLD_C = -40.0
 MIN_TEMPERATURES = 8
 SUPPLY_LOW_V = 1.08
@@ -87,15 +86,6 @@ def read_sweep(path, extra=()):
     print(f"read {path}: {temperature.size} rows from {temperature.min():g} to "
           f"{temperature.max():g} degC", flush=True)
     return Sweep(temperature, columns["mu"], columns, cold, hot)
-
-
-def linearized(mu, kappa=KAPPA):
-    """Return X, the ratio with the fixed second-order correction applied."""
-    return mu + kappa * (mu - MU_NOMINAL) ** 2
-
-
-def linearized_slope(mu, kappa=KAPPA):
-    return 1 + 2 * kappa * (mu - MU_NOMINAL)
 
 
 def trim(sweep, kappa=KAPPA):
