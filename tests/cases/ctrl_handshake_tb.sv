@@ -50,7 +50,7 @@ module ctrl_handshake_tb;
   initial begin
     // outputs known from reset, driven as the pin is at power-up
     rst_n = 1'b0;
-    #1 check(!$isunknown({sel, rst_int, busy, done, data}), "unknown output in reset");
+    #1 check($countbits({sel, rst_int, busy, done, data}, 1'bx, 1'bz) == 0, "unknown output in reset");
     check(rst_int === 1'b1, "integrators held in reset while idle");
     repeat (2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
