@@ -6,14 +6,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cistherm_ctrl.sv rtl/cistherm_cosim.sv
 
-.PHONY: all setup rtl layout picture sim supply crossed test check clean
+.PHONY: all setup rtl layout picture flow sim supply crossed test check clean
 
 all: rtl
 
 # install the Python packages the project imports
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
-	@for tool in ngspice iverilog magic signoff; do \
+	@for tool in ngspice iverilog magic yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 
@@ -38,6 +38,10 @@ build/layout/element.gds build/layout/element_extracted.spice &: layout/element.
 # the layout picture in doc/
 picture: layout
 	$(PYTHON) layout/picture.py build/layout/element.gds doc/element_layout.png
+
+# the control logic through the OpenROAD flow, with its corner timing and power
+flow:
+	bash flow/run.sh
 
 # one whole-circuit conversion at the typical corner and 27 C
 sim: setup rtl

@@ -6,7 +6,9 @@ Vsup vsup 0 pwl(0 0 5u {vdd})
 
 * start once the element and the references have settled
 .param tstart=55.2u
-.param treset={tstart-4.2u}
+* Release the logic's reset 200 ns after the first falling clock edge, inside the window
+* that the flow times, and raise start 200 ns after a falling edge too.
+.param treset={tstart-4.0u}
 
 * Stop the clock until the last five idle cycles. The element needs up to 51 us after the
 * ramp to settle, and an idle clocked microsecond costs as much CPU as a converting one.

@@ -3,7 +3,9 @@
 
 * start the first conversion once the element and the references have settled
 .param tstart=55.2u
-.param treset={tstart-4.2u}
+* Release the logic's reset 200 ns after the first falling clock edge, inside the window
+* that the flow times, and raise start 200 ns after a falling edge too.
+.param treset={tstart-4.0u}
 
 * Stop the clock until the last five idle cycles. The element needs up to 51 us after the
 * ramp to settle, and an idle clocked microsecond costs as much CPU as a converting one.

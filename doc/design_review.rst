@@ -20,13 +20,13 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
    * - DR2
      - The input swap does not cancel the OTA's offset, which moves μ by 0.71·10⁻³ per millivolt.
      - Serious
-     - The first OTA's input pair is sized for σ(Vos) ≤ 0.5 mV. The model is to carry the offset measured with mismatch, and to choose the R3 code on the converter's μ.
-     - ``ota_offset`` (offset bench, σ of ``vos_mv`` over ten seeds at every corner, at most 0.5 mV), now in the pending list, and ``cistherm:spec:error_2pt``, whose model is to read the offset.
+     - The first OTA's input pair is sized for σ(Vos) ≤ 0.5 mV. The model carries the offset measured with mismatch and chooses the R3 code on the converter's μ.
+     - ``ota_offset`` (offset bench, σ of ``vos_mv`` over ten seeds at every corner, at most 0.5 mV), and ``error_2pt``, whose model takes the offset at the converter's input from the first integrator's transients with the same mismatch draw.
    * - DR3
      - The first decision after a reset sees exactly zero input, so an unresolved comparator could put an unknown into sel and the decimator.
      - Serious
      - sel is forced to 0 in the first counted cycle, the decimator sums the applied sel, and bs is read as ``bs === 1``.
-     - The row ``handshake``, whose test drives bs to x and checks sel. ``sensor_data`` in ``benches/whole_circuit.toml`` runs outside CI (``sensor_rows`` in the pending list), and the Icarus reset test of ``logic_reset`` is not built yet.
+     - The row ``handshake``, whose test drives bs to x and checks sel. ``sensor_data`` in ``benches/whole_circuit.toml`` runs outside CI (``sensor_rows`` in the pending list), and ``logic_reset``, the Icarus reset test, counts unknown output bits after a reset with clk, start and bs unknown.
    * - DR4
      - rst_int release and a sel change could reach the switches while a phase is on, leaving a start error of 87.5 mV in y1.
      - Serious
@@ -36,7 +36,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The 25 and 125 °C trim extrapolates curvature to −40 °C, where a quadratic term leaves 4.3 times its mid-span value.
      - Serious
      - Vref drifts by 0.5 % or less at the typical corner, and the reading equation carries one fixed second-order term.
-     - The model bench's ``error_2pt`` row, not built yet.
+     - ``error_2pt`` (model bench, every corner and ten seeds). The bench's budget file gives the error of the element alone beside it.
    * - DR6
      - Sinc2 quantization of two independent 200-cycle readings could use half of the supply row.
      - Serious
@@ -46,7 +46,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The trim range was overstated once the step limit applies, and a single-unit reference branch with a small amplifier pair gives about 2.8 % σ of μ.
      - Serious
      - A uniform 1.5 % step (±11.25 %), a reference branch of at least two units, an amplifier pair with σ(Vos) ≤ 0.5 mV, and μ at the middle code within ±10 %.
-     - The trim rows with ten mismatch seeds at every corner. No row judges the trim bench's ``mu_mid`` yet.
+     - The trim rows with ten mismatch seeds at every corner, and ``mu_mid``.
    * - DR8
      - With reversal the second integrator would have k2 = 1 and cross-connect to y1 while the first integrates.
      - Minor
@@ -71,17 +71,17 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The extrapolation to −40 °C doubles the noise of the trim-point readings.
      - Minor
      - Four readings are averaged at each trim point.
-     - The model's trim tests and ``error_2pt``, not built yet.
+     - ``tests/test_trim.py``, ``tests/test_model.py`` (four readings averaged, trim-point noise carried to −40 °C) and ``error_2pt``.
    * - DR13
      - The planted-fault CPU time was undercounted, and a conversion had 1025 cycles.
      - Minor
      - The CPU table was corrected, and the reset moved into φ1 of the first counted cycle.
-     - The row ``handshake``, whose test checks that a conversion of CYCLES cycles gives the double sum with the first cycle at 0. No row judges the CI time, which the README records by run.
+     - The rows ``handshake`` and ``logic_bench``, whose tests check that a conversion lasts CYCLES cycles and gives the double sum with the first cycle at 0. No row judges the CI time, which the README records by run.
    * - R1
      - OTA gain, settling, offset and leakage simulated at one temperature per corner look constant to the model, so the offset fit removes an error that the real trim turns into a wrong gain. Leakage of +4 °C at 125 °C only would leave 2.5 °C at −40 °C.
      - Serious
      - The model's block simulations must run at −40, 25 and 125 °C in every corner with the same mismatch seed, and the model interpolates them at each conversion temperature.
-     - The model bench, not built yet (``cistherm:spec:error_2pt``).
+     - ``error_2pt``, whose model fits each converter figure with a quadratic through −40, 25 and 125 °C at every corner and seed.
    * - R2
      - The start-up row passed when the element never started, because a core stuck near zero current has a constant Vptat.
      - Serious
@@ -156,7 +156,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - The element's own 1/f noise takes most of the resolution row.
      - Serious
      - I1 doubled to 0.5 µA and every mirror unit 16 µm long.
-     - ``element_noise`` (noise bench, at most 0.05 °C, every corner), and ``cistherm:spec:resolution``.
+     - ``element_noise`` (noise bench, at most 0.05 °C, every corner), and ``resolution`` (model bench, every corner).
    * - F11
      - ``make sim`` ran three conversions instead of one.
      - Minor
@@ -335,13 +335,13 @@ The landed project was read again once the element held its rows at every corner
    * - M4
      - The model would be told to reproduce a gap between μ and the input ratio whose cause is unknown.
      - Serious
-     - For the model work: a short transient of the first integrator at fixed sel that measures the charge per cycle.
-     - ``cistherm:spec:model_agreement`` in the pending list.
+     - The model bench runs a short transient of the first integrator at each fixed sel and takes the converter's offset from its steps.
+     - ``error_2pt`` and ``resolution`` read those transients. ``cistherm:spec:model_agreement`` stays in the pending list, because its whole-circuit runs are not in CI.
    * - M5
      - Two planted faults would not be caught as offered.
      - Minor
      - For the layout and model work: the layout fault in the element's own configuration with fails = "lvs", and the model fault aimed at resolution.
-     - The layout fault in ``signoff/element.toml``, caught by lvs, and ``fault_model_circuit`` in the pending list.
+     - The layout fault in ``signoff/element.toml``, caught by lvs, and the model fault ``tests/faults/sampling_cap_slip.patch``, caught by ``resolution``.
 
 Review of the buffered reference and the new clock generator
 -------------------------------------------------------------

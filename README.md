@@ -33,6 +33,8 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 | clockgen | `cells/clockgen.spice` | non-overlapping phases, early phases and the gap signal from the 1 MHz clock, through one RC ladder |
 | integrator1, integrator2, modulator, cistherm | `circuit/*.spice` | the levels above the cells |
 | cistherm_ctrl | `rtl/cistherm_ctrl.sv` | conversion control and sinc2 decimator |
+| model, trim | `python/cistherm/model.py`, `python/cistherm/trim.py`, `benches/model_*.spice` | error and noise model fed by block simulations, and the production trim |
+| flow | `flow/` | the control logic through the stock OpenROAD flow on sg13g2_stdcell |
 
 ## Ports and handshake
 
@@ -40,14 +42,22 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 1 MHz conversion clock; high is φ1 (sampling), low is φ2 (integration) |
-| rst_n | input | asynchronous reset of the logic, active low |
-| start | input | a rising edge starts one conversion, and so does a start already high when rst_n is released; it is ignored while busy |
+| rst_n | input | reset of the logic, active low, asserted at any time and released 100 to 400 ns after a falling clk edge or while clk is stopped |
+| start | input | a rising edge starts one conversion, and so does a start already high when rst_n is released; it is ignored while busy, and it changes 100 to 400 ns after a falling clk edge or while clk is stopped |
 | trim[3:0] | input | R3 tap, 1.5 % of R3 a step, code 8 in the middle |
 | busy | output | high from the accepted start to the end of the conversion |
 | done | output | high from the end of a conversion until the next accepted start |
 | data[19:0] | output | double sum of the applied selections, held until the next accepted start |
 
-A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. A start that is already high when rst_n is released also starts one conversion. While idle, the integrators are held in reset, and they are released after φ1 of the first counted cycle, whose selection is forced to V0. The element needs up to 51 µs after a 5 µs supply ramp before its μ is within 8·10⁻⁴ of its final value, so the benches raise start 55.2 µs after the ramp begins and run the clock for five idle cycles before it. The clock may be stopped while the IP is idle.
+A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. A start that is already high when rst_n is released also starts one conversion. While idle, the integrators are held in reset from the falling clock edge that follows the end of a conversion, and they are released after φ1 of the first counted cycle, whose selection is forced to V0. The element needs up to 51 µs after a 5 µs supply ramp before its μ is within 8·10⁻⁴ of its final value, so the benches raise start 55.2 µs after the ramp begins and run the clock for five idle cycles before it. The clock may be stopped while the IP is idle.
+
+## Production trim
+
+You trim each part at two temperatures. At 25 °C, convert once at every trim code and keep the code whose μ lies nearest 0.450. Then take four conversions at 25 °C and four at 125 °C with that code, average each set, and fit the gain G and offset O of
+
+T = G·X + O, with X = μ + κ·(μ − 0.450)² and κ = −0.4239,
+
+where κ is the same for every part. A one-point trim at 25 °C fits O alone, with G = 298.15 K / 0.450. `python/cistherm/trim.py` holds these steps (`choose_code`, `fit_two_point`, `fit_one_point` and `reading_c`), and the model below uses them as they are.
 
 ## Results
 
@@ -80,11 +90,11 @@ The sensing element is drawn (Layout of the sensing element, below), and every b
 | clock_gap_min, clock_gap_max: shortest and longest non-overlap gap, with the real switch load | 40 to 120 ns | 58.9 to 90.1 ns | fast, slow | mixed |
 | clock_early: early phase lead | ≥ 5 ns | 11.1 ns | fast | mixed |
 | comparator_ok, latch_ok: comparator and gap latch checks | 1 | 1 | every corner | mixed |
-| comparator_decision: fall of φ2 to decision | ≤ 40 ns | 15.6 ns | slow | mixed |
+| comparator_decision: fall of φ2 to decision | ≤ 35 ns | 15.6 ns | slow | mixed |
 | preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT at the real vcmp | ≥ 0 mV | 81 mV, 338 mV | slow | mixed |
 | preamp_pair_headroom_hot: the pair at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 112 mV | slow at 125 °C | mixed |
 
-The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fitted at 25 and 125 °C for each part and κ = −0.4239 for every part. `tools/fit_curvature.py` fits κ on the trim bench's nominal run at tt, now on the extracted element, and writes `python/cistherm/curvature.py`.
+The element rows use the reading equation of the production trim (above). `tools/fit_curvature.py` fits its κ on the trim bench's nominal run at tt, now on the extracted element, and writes `python/cistherm/curvature.py`.
 
 ### Layout of the sensing element
 
@@ -93,6 +103,14 @@ The reading equation is T = G·(μ + κ·(μ − 0.450)²) + O, with G and O fit
 `layout/element.tcl` draws the element in Magic as three blocks under one top cell. The mirror array across the top holds every pMOS on the mirror gate, 55 units of two 2u/8u fingers in series, in five rows of eleven placed symmetric about the array's centre, so that a linear gradient in either direction cancels in each group's ratio to M4, with a dummy unit at both ends of each row. Under it on the left, the sensing pair is drawn as M1 M2 M2 M1 in their own n-wells tied to their sources, then M6 in its own well, and the error amplifier's two input stacks in one strip ordered A A A B B B B B B A A A, with the bias devices, the start-up and the loads. On the right, R1, R0, R2 and R3's fixed part are 17 bars of one 1 µm rppd unit, interleaved so that each resistor's positions average to the array's centre, with a dummy bar at each end. The 16 tap steps, the tap tree and the trim inverters sit below them. The four 20 × 20 µm plates of Cc sit under the core, and one channel between the blocks and the array carries every joining net. Every port and every inner net that a bench probes (lift, sa, s1, sb, na, tail, nb, su) is labelled in the top cell.
 
 `signoff run signoff/element.toml` judges the drawn element alone: the kit's KLayout DRC with zero errors, LVS by netgen against `cells/element.spice`, and the extraction, with one row of its own, μ's distance from 0.450 at the best code at 25 °C (0.0028 at worst, at slow, CI run of 00a728c). The same run gives the element's area, element.area_um2 = 52,712 µm², and its wiring capacitance, element.wiring_fF = 2,306 fF. A planted layout fault, one M5 unit of the mirror pattern placed as an M7 unit, is caught by LVS.
+
+### Model of errors and noise
+
+The model bench (`python/cistherm/model.py`) runs its own block simulations at each corner and mismatch seed and converts with them. The element deck (`benches/model_element.spice`) sweeps Vptat and Vref from −40 to 125 °C at all 16 codes and takes the .noise spectrum of Vptat − μ·Vref at the run's temperature. The first integrator's deck (`benches/model_converter.spice`) holds the element, the reference, the clock generator, the gap latches and the integrator with its OTA, and runs at −40, 25 and 125 °C. Its operating point gives the OTA's offset, its DC gain (at 10 Hz) and the output noise in φ2 above 10 kHz from .noise, and two 3 µs transients at sel = 0 and sel = 1 give the first integrator's step a cycle for each input, which holds the charge injection, leakage and settling of the real switches. The model takes the converter's error as the offset at its input that gives the charge balance of those two steps, and the OTA's finite gain as a leak of each integrator, and fits each figure with a quadratic through the three temperatures. Both decks place the element first, so they draw the same mismatch sample for it, and the model fails unless the element's inner nodes agree within 10 µV between them.
+
+Each conversion is 1024 cycles of the behavioural loop. The model chooses the R3 code on its own reading at 25 °C, trims with four readings averaged at 25 and 125 °C, and adds three times the noise of a reading, with the trim points' noise carried through the fit, to the worst error from −40 to 125 °C in steps of 5 °C. The noise is an estimate from .noise: the element's spectrum through the sinc2 window from 1 Hz, and for each cycle kT/C of the 100 fF sampling capacitors plus the OTA's output noise referred to the input through the simulated k1. ngspice has no periodic noise analysis, so the sampled noise of the clocked circuit is not simulated. The second integrator's offset and settling are not modelled. Each run writes `budget.txt` in its run folder, with the error after each effect is added.
+
+MODEL_TABLE
 
 ### Whole-circuit runs outside CI
 
@@ -134,7 +152,7 @@ The element holds 79 MOS and 33 rppd (R1, R0, R2 and R3's fixed part in 5, 5, 4 
 
 ## Tools and commands
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3, Python 3 with NumPy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3, Python 3 with NumPy, pytest and the klayout module, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -142,9 +160,11 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner, in about 31 CPU-minutes on the schematic element (commit 985f156) |
 | `make layout` | draws the sensing element in Magic and writes `build/layout/element.gds` and its extraction with parallel fingers merged, `build/layout/element_extracted.spice`, which the benches simulate |
 | `make picture` | redraws `doc/element_layout.png` from the GDS |
+| `make flow` | runs the control logic through the OpenROAD flow into `build/flow` and prints its routing violations, the worst setup and hold slack at the slow and fast corners with a 5 % derate, and its power at the typical corner |
 | `make crossed` | the short benches with the passives against the transistors, outside CI |
 | `make check` | builds everything from source, runs pytest and then `signoff run` on every configuration in `signoff/` |
 | `make test` | pytest alone |
+| `python3 -m cistherm.model figures RUN` | reads the block-simulation files of a model run folder again and prints its figures (with `PYTHONPATH=python`) |
 | `python3 tools/fit_curvature.py RUN/temperature.dat` | fits the reading's curvature constant to a trim-bench sweep at tt and rewrites `python/cistherm/curvature.py` |
 
 `make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`, or `signoff sim benches/whole_circuit.toml BENCH --corner tt --at temp=27` for the whole-circuit benches sensor, supply and their stand-ins at xtrtol 2 (sensor_xtrtol2, supply_xtrtol2).
@@ -171,4 +191,4 @@ A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the ai
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. Every row of the short benches is met at the three corners and over the mismatch seeds on the extracted element, including the element's own rows and the two crossed-corner rows at ss and 125 °C, and the drawn element passes DRC, LVS and its own row. Outside CI, `make crossed` runs the short benches with the passives against the transistors. There the element residual misses at ss with best-case resistors (0.98 °C), and so does the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors (50.2 dB against 54 dB), both listed as `crossed_passives`.
 
-The whole-circuit benches convert correctly where ngspice runs through, but a run still costs about 38 CPU-minutes against 25, most points stop on the simulator's defect, and several of their own rows are missed (above). They stay out of CI until both are solved, and function_typical, mu_tracking, power and supply stand in the pending list with what was measured. The model of errors and noise, with the production trim, the logic's own bench, its OpenROAD flow and the datasheet come next.
+The whole-circuit benches convert correctly where ngspice runs through, but a run still costs about 38 CPU-minutes against 25, most points stop on the simulator's defect, and several of their own rows are missed (above). They stay out of CI until both are solved, and function_typical, mu_tracking, power and supply stand in the pending list with what was measured. The model's agreement with the whole circuit (model_agreement) waits for whole-circuit runs in CI, and with it the IP's power goal, which adds the transistors' power to the routed logic's. The datasheet comes next.

@@ -136,6 +136,18 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 **The crossed corners on the leaner circuit.** `make crossed` was run again on commit 8aceec3 (2026-12-21, schematic, nominal devices), with the short benches now biased from the element's own currents, and the benches that the target skips after a miss were run by hand. Every figure held at fast_rworst. At slow_rbest the element residual is 1.06 °C (against 1.14 °C before the hand-written element), and the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors and capacitors, a double crossing that the row ota_gain_hot reaches in this configuration, is 50.2 dB against 54 dB. The reference's vcmo window at ss and 125 °C is only about 7 mV wide, and best-case resistors move it. Both stand in the pending list as crossed_passives.
 
+## Model of errors and noise
+
+**An operating point at −40 °C found a false point.** The first integrator's deck started its operating point from the element's 27 °C nodeset, and at −40 °C ngspice settled, after dynamic gmin stepping failed, where Vptat was 0.148 V against the element deck's 0.190 V. The deck now starts from the element's inner nodes read from the element deck's sweep at the same temperature, and the model fails unless those nodes agree within 10 µV between the two decks. Because both decks place the element first, they also draw the same mismatch sample for it, which the same check shows.
+
+**The transients started from a false point in some samples.** With the nodeset alone, 3 of 33 runs (`signoff sim signoff/cistherm.toml model`, 2026-12-21) started one transient at −40 °C with Vptat 15 to 37 mV low, still recovering two cycles later, and read a converter offset of −35 to +2.5 mV, so error_2pt reached 46 °C. The element's inner nodes are now held at the same values for the transients' operating points (`.ic`), and the model fails unless both transients sample the element's outputs within 5 mV of the deck's own operating point. The sampling capacitors' average current moves Vptat by up to about 0.8 mV at fast and 125 °C with sel held at 1, so a tighter bound would fail good runs.
+
+**The temperature reverted after a reset.** ngspice's `reset` restores the header's `.temp`, so the transients ran at the corner's temperature whatever the deck had set. The deck sets the temperature again after each reset.
+
+**The output common mode collapsed after the reset was released.** With the CMFB node left to its switched refresh alone, its operating point rested on leakage, and after one cycle the outputs fell to 20 mV at 125 °C. The 33 MΩ equivalent of the refresh, as in the stability bench, stays in the transient, where it acts on the common mode alone.
+
+**A transient stopped at slow and −40 °C.** The nominal run stopped at 2.6 µs with "timestep too small" after a failed Newton solve (the NaN restart of ngspice-45). With the step held to 2 ns it ran through, for about 30 % more CPU, and none of the 33 runs of the two sweeps that followed stopped.
+
 ## OTA and reference
 
 **The reference was a resistor string that the modulator pulled off its level (G3).** The string of 0.2 to 0.8 MΩ with 3 pF on each node settled with a time constant of about 9 µs, and in a whole-circuit run it sat about 207 mV off while the idle integrators were held in reset, because the reset holds both OTAs' outputs on vcmo and the OTAs' common-mode current error, −170 to −200 nA at tt, flows into it. Each node is now buffered. vcmo has an amplifier (0.14 µA tail) around an nMOS follower at 0.55 µA, vcmi a replica diode at 0.07 µA driving a follower of equal current density at 0.55 µA, and vcmp a second follower on the same gate at one eighth of that density, about 65 mV above vcmi. The cell adds 15 MOS (16 in all) and about 1.9 µW at tt. In a 60 µs whole-circuit cut at tt with idle integrators (schematic scratch deck), the levels of that first buffered cell settled to 0.6290, 0.5383 and 0.6957 V and moved by 0.02 to 0.07 mV from one end of φ1 to the next, where the string had sat 207 mV off. Each node settles within 1 mV 3 to 4 µs after the element's own outputs, because the element biases it, so the plan's 20 µs after the ramp is not reached at any corner: the element needs 30 to 51 µs after a 5 µs ramp. The failures met on the way were these:
