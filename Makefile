@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cistherm_ctrl.sv rtl/cistherm_cosim.sv
 
-.PHONY: all setup rtl layout picture flow sim supply crossed test check clean
+.PHONY: all setup rtl layout picture datasheet flow sim supply crossed test check clean
 
 all: rtl
 
@@ -38,6 +38,12 @@ build/layout/element.gds build/layout/element_extracted.spice &: layout/element.
 # the layout picture in doc/
 picture: layout
 	$(PYTHON) layout/picture.py build/layout/element.gds doc/element_layout.png
+
+# the datasheet's curves from the model bench's runs of the last sign-off
+MODEL_RUNS ?= build/signoff/cistherm/spec/model
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet.py $(MODEL_RUNS) doc
 
 # the control logic through the OpenROAD flow, with its corner timing and power
 flow:

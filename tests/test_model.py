@@ -197,7 +197,8 @@ def test_a_bow_is_left_at_minus_40_after_the_trim(tmp_path):
     element = model.read_element(tmp_path)
     converters = [converter(temperature) for temperature in model.CONVERTER_C]
     mu = model.conversions(element, converters, 8, model.Effects(False, False, False))
-    two_point, _, gain, error = model.trimmed_errors(element, mu, np.zeros_like(mu))
+    two_point, _, gain, error, noise = model.trimmed_errors(element, mu, np.zeros_like(mu))
+    assert np.all(noise == 0)
     assert error[0] == pytest.approx(gain * 0.45 * bow * 65 * 165, rel=0.02)
     assert two_point == pytest.approx(np.max(np.abs(error)))
 
@@ -208,7 +209,7 @@ def test_noise_at_the_trim_points_is_carried_to_minus_40(tmp_path):
     converters = [converter(temperature) for temperature in model.CONVERTER_C]
     mu = model.conversions(element, converters, 8, model.Effects(False, False, False))
     sigma = np.full_like(mu, 1e-5)
-    two_point, _, gain, _ = model.trimmed_errors(element, mu, sigma)
+    two_point, _, gain, _, _ = model.trimmed_errors(element, mu, sigma)
     cold, trim_cold, trim_hot = (trim.linearized_slope(mu[list(element.temperature).index(temperature)])
                                  for temperature in (-40.0, 25.0, 125.0))
     carried = math.sqrt(cold ** 2 + ((1.65 * trim_cold) ** 2 + (0.65 * trim_hot) ** 2) / model.TRIM_READINGS)

@@ -3,13 +3,18 @@
 Usage: python3 -m cistherm.model run|figures [RUN_FOLDER]
 
 run writes and simulates the block decks in the run folder (default $SIGNOFF_DIR), with the
-corner's models from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and then prints the
-figures. figures reads the files of an earlier run:
+corner's models from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and then does what
+figures does. figures reads these files of a run folder:
 
   element_CODE.dat   temp-sweep (degC), vptat and vref (V) of the element at R3 code CODE,
                      from 125 down to -40 degC, for the codes 0 to 15
+  element_nodes.dat  the element's inner nodes and dVGS at code 8 over the same sweep
   element_noise.dat  frequency (Hz) and onoise_spectrum (V/sqrt(Hz)) of vptat - mu*vref
   converter_T.txt    the first integrator at T = -40, 25 and 125 degC, lines 'name = value'
+
+It prints the figures and writes budget.txt, the error after each effect is added, and
+errors.dat, the reading error after the two-point trim at each temperature with 3 sigma of
+noise.
 
 Every conversion is a 1024-cycle run of the behavioural loop, with the converter's error taken
 as an offset at its input and the OTA's finite gain as a leak of each integrator.
@@ -294,6 +299,9 @@ class Result:
     error_1pt_c: float
     resolution_c: float
     budget: list
+    mu: np.ndarray
+    error_c: np.ndarray
+    noise_c: np.ndarray
 
 
 def conversions(element, converters, code, effects=Effects()):
@@ -326,7 +334,7 @@ def trimmed_errors(element, mu, sigma_mu, kappa=trim.KAPPA):
     one_sigma = np.abs(trim.NOMINAL_GAIN * trim.linearized_slope(mu, kappa)) * sigma_mu
     one_total = np.sqrt(one_sigma ** 2 + one_sigma[cold] ** 2 / TRIM_READINGS)
     one_point = float(np.max(np.abs(one_error) + SIGMAS * one_total))
-    return two_point, one_point, gain, error
+    return two_point, one_point, gain, error, SIGMAS * total
 
 
 def evaluate(element, converters, run_temperature):
@@ -355,7 +363,7 @@ def evaluate(element, converters, run_temperature):
              ("with 3 sigma of noise", converted, sigma_mu)]
     budget = []
     for label, mu, sigma in steps:
-        two_point, one_point, gain, _ = trimmed_errors(element, mu, sigma)
+        two_point, one_point, gain, error, noise = trimmed_errors(element, mu, sigma)
         budget.append((label, two_point, one_point))
         print(f"{label}: {two_point:.3f} degC after the two-point trim, {one_point:.3f} degC "
               "after the one-point trim", flush=True)
@@ -367,7 +375,7 @@ def evaluate(element, converters, run_temperature):
     print(f"noise of one reading at {run_temperature:g} degC: element {element_v * 1e6:.3g} uV, "
           f"sampling and OTA {converter_noise_v(converters, run_temperature) * 1e6:.3g} uV rms",
           flush=True)
-    return Result(code, budget[-1][1], budget[-1][2], resolution, budget)
+    return Result(code, budget[-1][1], budget[-1][2], resolution, budget, converted, error, noise)
 
 
 def slope_factor(folder, temperature):
@@ -386,9 +394,10 @@ def write_budget(path, result, converters, slope_factors):
             handle.write(f"{temperature:g} degC: slope factor n of the sensing pair {factor:.4f}\n")
         for converter in converters:
             handle.write(f"{converter.temperature:g} degC: converter offset "
-                         f"{converter.offset_v * 1e3:.4f} mV, of which the OTA's half "
-                         f"{converter.vos_v * 5e2:.4f} mV, OTA gain {converter.gain:.4g}, OTA "
-                         f"output noise {converter.out_noise_v * 1e6:.4g} uV rms\n")
+                         f"{converter.offset_v * 1e3:.4f} mV, OTA offset {converter.vos_v * 1e3:.4f} "
+                         f"mV (half of it enters the converter's), OTA gain {converter.gain:.4g}, "
+                         f"k1 {converter.k1:.4f}, OTA output noise "
+                         f"{converter.out_noise_v * 1e6:.4g} uV rms\n")
         for label, two_point, one_point in result.budget:
             handle.write(f"{label}: {two_point:.4f} degC two-point, {one_point:.4f} degC one-point\n")
 
@@ -402,6 +411,9 @@ def figures(folder):
     result = evaluate(element, converters, run_temperature)
     slope_factors = {temperature: slope_factor(folder, temperature) for temperature in CONVERTER_C}
     write_budget(os.path.join(folder, "budget.txt"), result, converters, slope_factors)
+    np.savetxt(os.path.join(folder, "errors.dat"),
+               np.column_stack([element.temperature, result.mu, result.error_c, result.noise_c]),
+               header="temperature mu error_c noise_3sigma_c", comments="")
     report("code", result.code)
     report("error_2pt_c", result.error_2pt_c)
     report("error_1pt_c", result.error_1pt_c)

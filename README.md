@@ -1,6 +1,6 @@
 # cistherm
 
-cistherm is a temperature-to-digital sensor IP for IHP SG13G2 that uses no bipolar transistor. A pair of long-channel pMOS in weak inversion makes a PTAT voltage Vptat and a nearly constant reference Vref, both against the element's own ground. A second-order incremental switched-capacitor sigma-delta modulator balances charge between V0 = Vptat and V1 = Vptat − Vref, so the mean of its bitstream is μ = Vptat/Vref. SystemVerilog control selects the input from the bitstream and decimates it with a sinc2 filter. The untrimmed reading is T = 298.15 K · μ/0.450 − 273.15 °C, and a production trim picks the R3 code at 25 °C and fits gain and offset from readings at 25 and 125 °C.
+cistherm is a temperature-to-digital sensor IP for IHP SG13G2 that uses no bipolar transistor. A pair of long-channel pMOS in weak inversion makes a PTAT voltage Vptat and a nearly constant reference Vref, both against the element's own ground. A second-order incremental switched-capacitor sigma-delta modulator balances charge between V0 = Vptat and V1 = Vptat − Vref, so the mean of its bitstream is μ = Vptat/Vref. SystemVerilog control selects the input from the bitstream and decimates it with a sinc2 filter. A production trim picks the R3 code at 25 °C and fits gain and offset from readings at 25 and 125 °C, and the datasheet (`doc/datasheet.md`) gives the reading equation.
 
 The design follows the pMOS sensing element and the charge-balancing modulator of "A Cryo-CMOS Smart Temperature Sensor for the Ultrawide Temperature Range From 5 K to 296 K" (IEEE Solid-State Circuits Letters, vol. 9, 2026), Sections II.A to II.C, moved to the automotive range of −40 to 125 °C and a 1.08 to 1.32 V supply.
 
@@ -36,32 +36,13 @@ The design follows the pMOS sensing element and the charge-balancing modulator o
 | model, trim | `python/cistherm/model.py`, `python/cistherm/trim.py`, `benches/model_*.spice` | error and noise model fed by block simulations, and the production trim |
 | flow | `flow/` | the control logic through the stock OpenROAD flow on sg13g2_stdcell |
 
-## Ports and handshake
+## Ports, operation and trim
 
-| port | direction | function |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| clk | input | 1 MHz conversion clock; high is φ1 (sampling), low is φ2 (integration) |
-| rst_n | input | reset of the logic, active low, asserted at any time and released 100 to 400 ns after a falling clk edge or while clk is stopped |
-| start | input | a rising edge starts one conversion, and so does a start already high when rst_n is released; it is ignored while busy, and it changes 100 to 400 ns after a falling clk edge or while clk is stopped |
-| trim[3:0] | input | R3 tap, 1.5 % of R3 a step, code 8 in the middle |
-| busy | output | high from the accepted start to the end of the conversion |
-| done | output | high from the end of a conversion until the next accepted start |
-| data[19:0] | output | double sum of the applied selections, held until the next accepted start |
-
-A conversion takes CYCLES clock cycles (1024 in the product). You read μ = data / (N(N+1)/2) once done is high, and you may hold start high for as long as you like, because only its rising edge counts. A start that is already high when rst_n is released also starts one conversion. While idle, the integrators are held in reset from the falling clock edge that follows the end of a conversion, and they are released after φ1 of the first counted cycle, whose selection is forced to V0. The element needs up to 51 µs after a 5 µs supply ramp before its μ is within 8·10⁻⁴ of its final value, so the benches raise start 55.2 µs after the ramp begins and run the clock for five idle cycles before it. The clock may be stopped while the IP is idle.
-
-## Production trim
-
-You trim each part at two temperatures. At 25 °C, convert once at every trim code and keep the code whose μ lies nearest 0.450. Then take four conversions at 25 °C and four at 125 °C with that code, average each set, and fit the gain G and offset O of
-
-T = G·X + O, with X = μ + κ·(μ − 0.450)² and κ = −0.4239,
-
-where κ is the same for every part. A one-point trim at 25 °C fits O alone, with G = 298.15 K / 0.450. `python/cistherm/trim.py` holds these steps (`choose_code`, `fit_two_point`, `fit_one_point` and `reading_c`), and the model below uses them as they are.
+The datasheet (`doc/datasheet.md`) gives the ports and their timing, the handshake, the production trim and the IP's characteristics with their curves. The benches raise start 55.2 µs after the supply ramp begins, when the element has settled, and run the clock for five idle cycles before it.
 
 ## Results
 
-The sensing element is drawn (Layout of the sensing element, below), and every bench that holds it simulates Magic's extraction of the layout with parallel fingers merged and its wiring capacitance, while the reference, the OTAs, the preamplifier, the comparator and the clock generator are simulated from their schematics. The figures below are from the clean-clone CI run of 00a728c, and the runs of bb601be and ec244c1 repeated them. Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. In the last column, "extracted" marks a bench that holds the extracted element alone, and "mixed" one that holds the extracted element with schematic cells. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
+The sensing element is drawn (Layout of the sensing element, below), and every bench that holds it simulates Magic's extraction of the layout with parallel fingers merged and its wiring capacitance, while the reference, the OTAs, the preamplifier, the comparator and the clock generator are simulated from their schematics. The figures below are from the clean-clone CI run of 00a728c, and the runs of bb601be, ec244c1 and 37de6d2 repeated them. Those runs judged every row at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 125 °C), with ten mismatch seeds at each corner where the row asks for them. "Worst" is the worst case over all of those runs. In the last column, "extracted" marks a bench that holds the extracted element alone, and "mixed" one that holds the extracted element with schematic cells. The stability, offset and clocks benches bias the reference, the OTAs and the preamplifier from the element's own outputs.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
@@ -94,7 +75,7 @@ The sensing element is drawn (Layout of the sensing element, below), and every b
 | preamp_tail_headroom, preamp_pair_headroom: preamplifier tail and pair VDS − VDSAT at the real vcmp | ≥ 0 mV | 81 mV, 338 mV | slow | mixed |
 | preamp_pair_headroom_hot: the pair at ss, 1.08 V and 125 °C, a crossed corner | ≥ 0 mV | 112 mV | slow at 125 °C | mixed |
 
-The element rows use the reading equation of the production trim (above). `tools/fit_curvature.py` fits its κ on the trim bench's nominal run at tt, now on the extracted element, and writes `python/cistherm/curvature.py`.
+The element rows use the reading equation of the production trim (datasheet). `tools/fit_curvature.py` fits its κ on the trim bench's nominal run at tt, now on the extracted element, and writes `python/cistherm/curvature.py`.
 
 ### Layout of the sensing element
 
@@ -110,7 +91,31 @@ The model bench (`python/cistherm/model.py`) runs its own block simulations at e
 
 Each conversion is 1024 cycles of the behavioural loop. The model chooses the R3 code on its own reading at 25 °C, trims with four readings averaged at 25 and 125 °C, and adds three times the noise of a reading, with the trim points' noise carried through the fit, to the worst error from −40 to 125 °C in steps of 5 °C. The noise is an estimate from .noise: the element's spectrum through the sinc2 window from 1 Hz, and for each cycle kT/C of the 100 fF sampling capacitors plus the OTA's output noise referred to the input through the simulated k1. ngspice has no periodic noise analysis, so the sampled noise of the clocked circuit is not simulated. The second integrator's offset and settling are not modelled. Each run writes `budget.txt` in its run folder, with the error after each effect is added.
 
-MODEL_TABLE
+The model's rows, from the clean-clone CI run of 37de6d2, are judged on the extracted element with the other blocks as schematics ("mixed"):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| error_2pt: reading error after the two-point trim, −40 to 125 °C, 3σ of noise added | ≤ 2.0 °C | 1.19 °C | slow, seed 2 (tt 0.72 °C, fast 0.61 °C) |
+| resolution: rms noise of one reading, estimated from .noise | ≤ 0.1 °C | 0.057 °C | fast |
+| error_2pt_stretch | ≤ 1.5 °C | 1.19 °C, met | slow, seed 2 |
+| error_1pt_stretch: after a one-point trim at 25 °C | ≤ 3 °C | 4.32 °C, missed (6 of 30 runs over) | fast, seed 5 |
+
+At the worst run (slow, seed 2) the element alone leaves 0.73 °C after the trim, the converter's offset brings it to 0.97 °C, the 1024-cycle conversion with the OTA's finite gain adds less than 0.001 °C, and 3σ of noise brings it to 1.19 °C (its `budget.txt`). The converter's offset at its input lies between −0.76 and +0.96 mV over every corner, seed and temperature, and what is left of it after half the first OTA's offset is taken away lies between −1.04 and +1.16 mV, the switches' charge injection, leakage and settling. A planted slip of the sampling capacitors' length (0.811 µm for 8.11 µm) leaves the loop working but cuts k1 tenfold, and the resolution row catches it (0.44 °C at tt outside CI, 2026-12-21).
+
+### Control logic
+
+The self-checking logic bench (`benches/logic_tb.sv`) runs the control around a behavioural modulator in SystemVerilog for 17 conversions of 200 cycles and 9 of 1024, μ from 0.2 to 0.8, and checks the cycle count, the handshake, data against its own double sum of the applied selections, and the error against the loop's quantization bound. The reset test (`benches/logic_reset_tb.sv`) starts with clk, start and bs unknown, and counts every unknown output bit at each instant where the gap latches close. The flow routes the logic with the stock OpenROAD flow on sg13g2_stdcell and times it at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5 % derate, from the CI run of 37de6d2:
+
+| row | limit | value |
+|---|---|---|
+| logic_bench: failed checks | 0 | 0 |
+| logic_reset: unknown output bits after reset | 0 | 0 |
+| flow_routing: violations after detailed routing | 0 | 0 |
+| flow_setup: worst setup slack, slow and fast | ≥ 0 ns | 3.70 ns |
+| flow_hold: worst hold slack, slow and fast | ≥ 0 ns | 0.18 ns |
+| logic_power: routed logic at 1 MHz, typical library, activity 0.5 on every net | ≤ 40 µW | 11.2 µW |
+
+The setup slack is set by bs, which the flow takes 35 ns after the rising edge (the comparator_decision limit), against the 40 ns of the shortest gap. A planted decimator fault that drops the last cycle's selection is caught by logic_bench.
 
 ### Whole-circuit runs outside CI
 
@@ -184,6 +189,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `.ci/run` in a clean clone of bb601be, 2026-12-21 | 26 min | 5 min 23 s |
 | `.ci/run` in a clean clone of ec244c1 beside the project, with the lock compared, 2026-12-21 | 26 min | 5 min 36 s |
 | `.ci/run` in a clean clone of 1e07706 beside the project, documents changed only, 2026-12-21, user and system CPU from `/usr/bin/time` | 21 min | 4 min 22 s |
+| the model bench alone, 33 runs (`signoff sim signoff/cistherm.toml model -j 7`, 2026-12-21, on a working tree before 37de6d2 whose decks were the same, with the OpenROAD flow sharing the machine), about 2.8 CPU-minutes a run against the plan's one | 91 min | 14 min |
+| `.ci/run` in a clean clone of 37de6d2 beside the project, with the model bench (33 runs), its fault (3 runs), the logic bench and the OpenROAD flow, 2026-12-21, user and system CPU from `/usr/bin/time` | 132 min | 23 min 25 s |
 
 A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). The 200-cycle figures above are of the schematic element, because no whole-circuit run on the extracted element has reached its end: the three points run on it stopped at 56.5 to 101.5 µs (commit 3180fbf, above). A sensor run now takes 37 to 39 CPU-minutes where it runs through, and six of the nine sensor points and two of the three supply points stop, so the whole-circuit benches stay out of CI. The design notes give where the time goes and what was tried.
 
@@ -191,4 +198,4 @@ A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the ai
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. Every row of the short benches is met at the three corners and over the mismatch seeds on the extracted element, including the element's own rows and the two crossed-corner rows at ss and 125 °C, and the drawn element passes DRC, LVS and its own row. Outside CI, `make crossed` runs the short benches with the passives against the transistors. There the element residual misses at ss with best-case resistors (0.98 °C), and so does the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors (50.2 dB against 54 dB), both listed as `crossed_passives`.
 
-The whole-circuit benches convert correctly where ngspice runs through, but a run still costs about 38 CPU-minutes against 25, most points stop on the simulator's defect, and several of their own rows are missed (above). They stay out of CI until both are solved, and function_typical, mu_tracking, power and supply stand in the pending list with what was measured. The model's agreement with the whole circuit (model_agreement) waits for whole-circuit runs in CI, and with it the IP's power goal, which adds the transistors' power to the routed logic's. The datasheet comes next.
+The whole-circuit benches convert correctly where ngspice runs through, but a run still costs about 38 CPU-minutes against 25, most points stop on the simulator's defect, and several of their own rows are missed (above). They stay out of CI until both are solved, and function_typical, mu_tracking, power and supply stand in the pending list with what was measured. The model's agreement with the whole circuit (model_agreement) waits for whole-circuit runs in CI, and with it the IP's power goal, which adds the transistors' power to the routed logic's. The stretch row error_1pt_stretch is missed (4.32 °C against 3 °C) and gates nothing.
