@@ -27,7 +27,7 @@ Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clk_src clk 1k
 Xclk vdd 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb gap gapb clockgen
 
-* the second integrator's, the adder's and the comparator's switch gates, one device a line
+* the second integrator's and the adder's switch gates, one device a line
 Vmid mid 0 0.55
 XMphi1 mid phi1 mid 0 sg13_lv_nmos w=10.2u l=0.13u ng=2 as=3.468p ad=3.468p ps=21.08u pd=21.08u
 XMphi1b mid phi1b mid vdd sg13_lv_pmos w=20.4u l=0.13u ng=3 as=6.936p ad=6.936p ps=41.48u pd=41.48u

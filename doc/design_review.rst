@@ -379,3 +379,28 @@ The buffered reference, the clock generator with one RC ladder and the switch dr
      - ``power``, which judges the whole IP.
 
 The gaps, early leads and the comparator's decision time held at every corner on the clocks bench with the real switch load (58.9 ns shortest gap at fast, 90.1 ns longest at slow, 11.1 ns shortest lead, 9.8 ns slowest decision). By reading the logic and the netlists, no two switches that must not conduct together can do so, and sel and rst change only while the gap latches are closed. The reference's loop kept 62.9 to 73.1° with the element's current. Not checked: the reference's start-up from zero, the gap timed at each switch's own threshold, the charge injection and feedthrough on x and vptat, and the whole-circuit CPU time.
+
+Logic and flow
+--------------
+
+The control logic was read again while its flow was set up, against the timing of the analog blocks around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - comparator_decision allowed 40 ns after the strobe, the whole of the shortest gap (clock_gap_min), in which sel must also pass the logic. At the slow library with a 5 % derate sel needs 1.3 ns after bs.
+     - Serious
+     - comparator_decision is 35 ns, and the flow times bs 35 ns after the rising edge against sel's 40 ns.
+     - ``comparator_decision`` and ``flow_setup``.
+   * - L2
+     - rst_n and start reach the flops without a synchroniser, and the flow left rst_n as a false path, so a release near a clock edge could let busy, first and start_seen leave reset in different cycles, and a start with busy set and first clear would never release the integrators.
+     - Serious
+     - The host changes start and releases rst_n 100 to 400 ns after a falling edge (datasheet), and the flow times both at both edges, recovery and removal included.
+     - ``flow_setup`` and ``flow_hold``.

@@ -136,6 +136,20 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 **The crossed corners on the leaner circuit.** `make crossed` was run again on commit 8aceec3 (2026-12-21, schematic, nominal devices), with the short benches now biased from the element's own currents, and the benches that the target skips after a miss were run by hand. Every figure held at fast_rworst. At slow_rbest the element residual is 1.06 °C (against 1.14 °C before the hand-written element), and the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors and capacitors, a double crossing that the row ota_gain_hot reaches in this configuration, is 50.2 dB against 54 dB. The reference's vcmo window at ss and 125 °C is only about 7 mV wide, and best-case resistors move it. Both stand in the pending list as crossed_passives.
 
+## Control logic and flow
+
+**The comparator's time and the gap left sel no time.** comparator_decision allowed 40 ns from the strobe, and the shortest gap, in which sel must pass the logic and reach its latch, is also 40 ns (clock_gap_min). At the slow library with the 5 % derate sel needs about 1.3 ns after bs, so the flow could not close with bs at the row's limit. The row is now 35 ns (15.6 ns measured at worst), and the flow takes bs 35 ns after the rising edge, which leaves 3.7 ns of setup slack.
+
+**start and rst_n reached the flops untimed.** Neither is synchronised, and the first flow constraints left rst_n as a false path and start at any time in the first half cycle. The datasheet now has the host change start and release rst_n 100 to 400 ns after a falling clock edge, and the flow times both, including the recovery and removal of every flop. The whole-circuit benches released rst_n exactly at a falling edge and now release it 200 ns later.
+
+**Hold at the fast library.** With the 5 % derate the hold slack from start to start_seen was −0.06 ns at fast. The flow repairs hold with 0.1 ns to spare at the slow and fast corners that it times, which gives 0.18 ns.
+
+**Routing took 11 CPU-minutes.** The platform's Metal2 and Metal3 tracks do not fall on the cells' grid, so nearly every placed cell needed its own pin-access pattern. `flow/tracks.tcl` puts the tracks on the tech LEF's pitches, and the whole flow takes under 5 CPU-minutes.
+
+**Leakage of the wrong corner.** OpenSTA takes every corner's leakage from the first Liberty file it reads, so with the slow library read first the typical power came out at 9.87 µW instead of 10.07 µW (at an activity of 0.5 on the inputs alone). The typical library is read first.
+
+**Unknown bits miscounted.** `$isunknown` of Icarus 13 returned 1 for some concatenations of known bits, so the benches count unknown bits with `$countbits`.
+
 ## Model of errors and noise
 
 **An operating point at −40 °C found a false point.** The first integrator's deck started its operating point from the element's 27 °C nodeset, and at −40 °C ngspice settled, after dynamic gmin stepping failed, where Vptat was 0.148 V against the element deck's 0.190 V. The deck now starts from the element's inner nodes read from the element deck's sweep at the same temperature, and the model fails unless those nodes agree within 10 µV between the two decks. Because both decks place the element first, they also draw the same mismatch sample for it, which the same check shows.
