@@ -55,39 +55,19 @@ def legend_once(corner, labelled):
     return label
 
 
-def error_curves(all_runs, path):
-    """Plot the reading error after the two-point trim, every corner and sample."""
+def temperature_curves(all_runs, column, ylabel, path, limits=()):
+    """Plot one column of errors.dat against temperature, every corner and sample."""
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=110)
     labelled = set()
     for corner, sample, folder in all_runs:
         errors = table(os.path.join(folder, "errors.dat"))
-        axis.plot(errors["temperature"], errors["error_c"], color=CORNERS[corner][1],
+        axis.plot(errors["temperature"], errors[column], color=CORNERS[corner][1],
                   linewidth=1.6 if sample is None else 0.6, alpha=1.0 if sample is None else 0.6,
                   label=legend_once(corner, labelled))
-    for level in (-LIMIT_C, LIMIT_C):
+    for level in limits:
         axis.axhline(level, color="black", linestyle="--", linewidth=0.8)
     axis.set_xlabel("temperature (°C)")
-    axis.set_ylabel("reading error after trim (°C)")
-    axis.set_xlim(-40, 125)
-    axis.grid(alpha=0.3)
-    axis.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-    print(f"wrote {path}")
-
-
-def ratio_curves(all_runs, path):
-    """Plot mu read by the converter with the chosen code, every corner and sample."""
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=110)
-    labelled = set()
-    for corner, sample, folder in all_runs:
-        errors = table(os.path.join(folder, "errors.dat"))
-        axis.plot(errors["temperature"], errors["mu"], color=CORNERS[corner][1],
-                  linewidth=1.6 if sample is None else 0.6, alpha=1.0 if sample is None else 0.6,
-                  label=legend_once(corner, labelled))
-    axis.set_xlabel("temperature (°C)")
-    axis.set_ylabel("μ = Vptat / Vref")
+    axis.set_ylabel(ylabel)
     axis.set_xlim(-40, 125)
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
@@ -122,8 +102,9 @@ def main(argv):
     all_runs = runs(argv[1])
     os.makedirs(argv[2], exist_ok=True)
     print(f"read {len(all_runs)} model runs from {argv[1]}")
-    error_curves(all_runs, os.path.join(argv[2], "datasheet_error.png"))
-    ratio_curves(all_runs, os.path.join(argv[2], "datasheet_ratio.png"))
+    temperature_curves(all_runs, "error_c", "reading error after trim (°C)",
+                       os.path.join(argv[2], "datasheet_error.png"), (-LIMIT_C, LIMIT_C))
+    temperature_curves(all_runs, "mu", "μ = Vptat / Vref", os.path.join(argv[2], "datasheet_ratio.png"))
     noise_curves(all_runs, os.path.join(argv[2], "datasheet_noise.png"))
 
 
