@@ -12,6 +12,9 @@ module logic_reset_tb;
   localparam int  PERIOD = 1000;
   localparam int  GAP = 60;
   localparam int  DECISION = 16;
+  // The host changes start and releases rst_n 200 ns after a falling edge, inside the
+  // window that the datasheet gives and the flow times
+  localparam int  HOST = 200;
   localparam int  CLOCK_FROM = 2000;
   localparam int  REPORTED = 20;
 
@@ -132,23 +135,23 @@ module logic_reset_tb;
     wait (clk === 1'b0);
     $display("clock running from %0d ns", $time);
 
-    // Drive start low, then release reset at a falling edge
+    // Drive start low, then release reset after a falling edge
     repeat (2) @(negedge clk);
-    #200 start = 1'b0;
+    #HOST start = 1'b0;
     repeat (2) @(negedge clk);
-    rst_n = 1'b1;
+    #HOST rst_n = 1'b1;
     $display("reset released at %0d ns, %0d unknown output bits so far", $time, unknowns);
 
     // Run a conversion with a start pulse
     repeat (2) @(negedge clk);
-    start = 1'b1;
+    #HOST start = 1'b1;
     await_start();
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) #HOST start = 1'b0;
     await_end();
 
     // Assert reset again in the middle of phi1 of a conversion, with start held high
     repeat (3) @(negedge clk);
-    start = 1'b1;
+    #HOST start = 1'b1;
     await_start();
     repeat (CYCLES / 4) @(posedge clk);
     #250 rst_n = 1'b0;
@@ -157,7 +160,7 @@ module logic_reset_tb;
 
     // Release it with start still high, which starts one conversion
     repeat (3) @(negedge clk);
-    rst_n = 1'b1;
+    #HOST rst_n = 1'b1;
     $display("reset released at %0d ns, %0d unknown output bits so far", $time, unknowns);
     await_start();
     await_end();

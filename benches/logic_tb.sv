@@ -16,6 +16,9 @@ module control_checker #(
   localparam int  PERIOD = 1000;
   localparam int  GAP = 60;
   localparam int  DECISION = 16;
+  // The host changes start and releases rst_n 200 ns after a falling edge, inside the
+  // window that the datasheet gives and the flow times
+  localparam int  HOST = 200;
   localparam int  TERMS = CYCLES * (CYCLES + 1) / 2;
   localparam int  REPORTED = 20;
 
@@ -184,11 +187,11 @@ module control_checker #(
     ended = 1'b1;
   endtask
 
-  // Raise start at a falling edge and expect busy from the next rising edge
+  // Raise start after a falling edge and expect busy from the next rising edge
   task automatic begin_conversion(input real mu);
     int previous;
 
-    @(negedge clk);
+    @(negedge clk) #HOST;
     vptat = mu * VREF;
     previous = accepted;
     start = 1'b1;
@@ -212,7 +215,7 @@ module control_checker #(
 
   task automatic pulse_conversion(input real mu);
     begin_conversion(mu);
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) #HOST start = 1'b0;
     await_end();
   endtask
 
@@ -227,10 +230,10 @@ module control_checker #(
     rst_n <= 1'b0;
     wait (go === 1'b1);
 
-    // Reset and release at a falling edge
+    // Reset and release after a falling edge
     $display("[%0d cycles] reset", CYCLES);
     repeat (2) @(posedge clk);
-    @(negedge clk) rst_n = 1'b1;
+    @(negedge clk) #HOST rst_n = 1'b1;
     #1 check(busy === 1'b0 && done === 1'b0 && rst_int === 1'b1 && data === '0, "idle after reset");
 
     // Hold start high through a conversion and long after it
@@ -240,27 +243,27 @@ module control_checker #(
     previous = accepted;
     repeat (20) @(posedge clk);
     #1 check(accepted == previous && busy === 1'b0 && done === 1'b1, "no second conversion while start stays high");
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) #HOST start = 1'b0;
     repeat (3) @(posedge clk);
 
     // Start the next conversion in the first idle cycle after done
     $display("[%0d cycles] back-to-back conversions", CYCLES);
     pulse_conversion(0.8);
     begin_conversion(0.45);
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) #HOST start = 1'b0;
 
     // Pulse start while busy, then raise it while busy and hold it past the end
     $display("[%0d cycles] start while busy", CYCLES);
     previous = accepted;
     repeat (CYCLES / 3) @(negedge clk);
-    start = 1'b1;
-    @(negedge clk) start = 1'b0;
+    #HOST start = 1'b1;
+    @(negedge clk) #HOST start = 1'b0;
     repeat (CYCLES / 3) @(negedge clk);
-    start = 1'b1;
+    #HOST start = 1'b1;
     await_end();
     repeat (5) @(posedge clk);
     #1 check(accepted == previous && busy === 1'b0 && done === 1'b1, "a start while busy is ignored");
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) #HOST start = 1'b0;
 
     // Sweep mu across the range
     $display("[%0d cycles] sweep of mu", CYCLES);
@@ -275,13 +278,13 @@ module control_checker #(
     start = 1'b1;
     started++;
     repeat (2) @(negedge clk);
-    rst_n = 1'b1;
+    #HOST rst_n = 1'b1;
     @(posedge clk) #1;
     check(busy === 1'b1 && accepted == started, "a start high at the release of reset is accepted");
     await_end();
     repeat (5) @(posedge clk);
     #1 check(accepted == started && busy === 1'b0 && done === 1'b1, "a start held from reset gives one conversion");
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) #HOST start = 1'b0;
 
     check(accepted == started && conversions == started, "every start raised while idle gives one checked conversion");
     $display("[%0d cycles] %0d conversions, failures %0d", CYCLES, conversions, failures);

@@ -6,6 +6,9 @@ module ctrl_handshake_tb;
 
   localparam int CYCLES = 16;
   localparam int TERMS = CYCLES * (CYCLES + 1) / 2;
+  // The host changes start and releases rst_n 200 ns after a falling edge, inside the
+  // window that the datasheet gives and the flow times
+  localparam int HOST = 200;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -43,7 +46,7 @@ module ctrl_handshake_tb;
 
   // hold bs at 1 throughout, so every counted cycle but the first selects V1
   task automatic convert_with_start_held(input int hold_cycles);
-    @(negedge clk) start = 1'b1;
+    @(negedge clk) #HOST start = 1'b1;
     repeat (hold_cycles) @(posedge clk);
   endtask
 
@@ -53,7 +56,7 @@ module ctrl_handshake_tb;
     #1 check($countbits({sel, rst_int, busy, done, data}, 1'bx, 1'bz) == 0, "unknown output in reset");
     check(rst_int === 1'b1, "integrators held in reset while idle");
     repeat (2) @(posedge clk);
-    @(negedge clk) rst_n = 1'b1;
+    @(negedge clk) #HOST rst_n = 1'b1;
     bs = 1'bx;
     @(negedge clk) check(sel === 1'b0, "unknown bs must read as 0");
     bs = 1'b1;
@@ -73,15 +76,15 @@ module ctrl_handshake_tb;
     check(data == TERMS - CYCLES, "data holds until the next accepted start");
 
     // a new rising start begins the next conversion and clears done
-    @(negedge clk) start = 1'b0;
-    @(negedge clk) start = 1'b1;
+    @(negedge clk) #HOST start = 1'b0;
+    @(negedge clk) #HOST start = 1'b1;
     @(posedge clk) #1 check(busy === 1'b1 && done === 1'b0, "rising start is accepted");
-    @(negedge clk) start = 1'b0;
+    @(negedge clk) #HOST start = 1'b0;
 
     // a rising start while busy is ignored
     repeat (3) @(negedge clk);
-    start = 1'b1;
-    @(negedge clk) start = 1'b0;
+    #HOST start = 1'b1;
+    @(negedge clk) #HOST start = 1'b0;
     bs = 1'b0;
     wait (done === 1'b1);
     repeat (CYCLES + 4) @(posedge clk);
