@@ -23,7 +23,7 @@ The figures come from the clean-clone CI run of commit 37de6d2 on 2026-12-21 unl
 | power of the routed logic | 1 MHz, typical library, activity 0.5 on every net | 11.2 µW | 40 µW | OpenROAD flow |
 | area of the sensing element | drawn | 52,712 µm² | | layout |
 
-The whole circuit converts correctly on the schematic element where ngspice runs through (the README's whole-circuit runs), but no 200-cycle run of the present design has reached its end, so its power and its shift from 1.08 to 1.32 V are not measured. An earlier schematic circuit (commit 985f156) drew 28.3 µW at tt and 27 °C without the logic.
+The whole circuit converts correctly on the schematic element where ngspice runs through (the README's whole-circuit runs), but no 200-cycle run of the present design has reached its end, so its power and its shift from 1.08 to 1.32 V are not measured. An earlier circuit, with the element as a schematic, drew 28.3 µW at tt and 27 °C without the logic (the sensor stand-in at xtrtol 2, `signoff sim benches/whole_circuit.toml` of 2026-12-21 on commit 985f156).
 
 ## Ports
 

@@ -138,29 +138,29 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 ## Control logic and flow
 
-**The comparator's time and the gap left sel no time.** comparator_decision allowed 40 ns from the strobe, and the shortest gap, in which sel must pass the logic and reach its latch, is also 40 ns (clock_gap_min). At the slow library with the 5 % derate sel needs about 1.3 ns after bs, so the flow could not close with bs at the row's limit. The row is now 35 ns (15.6 ns measured at worst), and the flow takes bs 35 ns after the rising edge, which leaves 3.7 ns of setup slack.
+**The comparator's time and the gap left sel no time.** comparator_decision allowed 40 ns from the strobe, and the shortest gap, in which sel must pass the logic and reach its latch, is also 40 ns (clock_gap_min). At the slow library with the 5 % derate sel needs about 1.3 ns after bs, so the flow could not close with bs at the row's limit. The row is now 35 ns (15.6 ns measured at worst on the clocks bench, mixed, CI run of 37de6d2), and the flow takes bs 35 ns after the rising edge, which leaves 3.70 ns of setup slack (flow_setup, same run).
 
-**start and rst_n reached the flops untimed.** Neither is synchronised, and the first flow constraints left rst_n as a false path and start at any time in the first half cycle. The datasheet now has the host change start and release rst_n 100 to 400 ns after a falling clock edge, and the flow times both, including the recovery and removal of every flop. The whole-circuit benches released rst_n exactly at a falling edge and now release it 200 ns later.
+**start and rst_n reached the flops untimed.** Neither is synchronised, and the first flow constraints left rst_n as a false path and start at any time in the first half cycle. The datasheet now has the host change start and release rst_n 100 to 400 ns after a falling clock edge, and the flow times both, including the recovery and removal of every flop. The whole-circuit benches released rst_n exactly at a falling edge, and the logic bench, the reset test and the handshake test drove start and rst_n on falling edges too, a race in simulation with the falling-edge flops. All of them now change both 200 ns after a falling edge.
 
-**Hold at the fast library.** With the 5 % derate the hold slack from start to start_seen was −0.06 ns at fast. The flow repairs hold with 0.1 ns to spare at the slow and fast corners that it times, which gives 0.18 ns.
+**Hold at the fast library.** With the 5 % derate the hold slack from start to start_seen was −0.06 ns at fast (a flow run of 2026-12-21 in a scratch folder, outside CI). The flow repairs hold with 0.1 ns to spare at the slow and fast corners that it times, which gives 0.18 ns (flow_hold, CI run of 37de6d2).
 
-**Routing took 11 CPU-minutes.** The platform's Metal2 and Metal3 tracks do not fall on the cells' grid, so nearly every placed cell needed its own pin-access pattern. `flow/tracks.tcl` puts the tracks on the tech LEF's pitches, and the whole flow takes under 5 CPU-minutes.
+**Routing took 11 CPU-minutes** (a flow run of 2026-12-21 in a scratch folder, outside CI). The platform's Metal2 and Metal3 tracks do not fall on the cells' grid, so nearly every placed cell needed its own pin-access pattern. `flow/tracks.tcl` puts the tracks on the tech LEF's pitches, and the whole flow takes under 5 CPU-minutes.
 
-**Leakage of the wrong corner.** OpenSTA takes every corner's leakage from the first Liberty file it reads, so with the slow library read first the typical power came out at 9.87 µW instead of 10.07 µW (at an activity of 0.5 on the inputs alone). The typical library is read first.
+**Leakage of the wrong corner.** OpenSTA takes every corner's leakage from the first Liberty file it reads, so with the slow library read first the typical power came out at 9.87 µW instead of 10.07 µW (at an activity of 0.5 on the inputs alone, scratch flow runs of 2026-12-21, outside CI). The typical library is read first.
 
 **Unknown bits miscounted.** `$isunknown` of Icarus 13 returned 1 for some concatenations of known bits, so the benches count unknown bits with `$countbits`.
 
 ## Model of errors and noise
 
-**An operating point at −40 °C found a false point.** The first integrator's deck started its operating point from the element's 27 °C nodeset, and at −40 °C ngspice settled, after dynamic gmin stepping failed, where Vptat was 0.148 V against the element deck's 0.190 V. The deck now starts from the element's inner nodes read from the element deck's sweep at the same temperature, and the model fails unless those nodes agree within 10 µV between the two decks. Because both decks place the element first, they also draw the same mismatch sample for it, which the same check shows.
+**An operating point at −40 °C found a false point.** The first integrator's deck started its operating point from the element's 27 °C nodeset, and at −40 °C ngspice settled, after dynamic gmin stepping failed, where Vptat was 0.148 V against the element deck's 0.190 V (`signoff sim signoff/cistherm.toml model --corner tt --samples 0`, 2026-12-21, extracted element with schematic blocks). The deck now starts from the element's inner nodes read from the element deck's sweep at the same temperature, and the model fails unless those nodes agree within 10 µV between the two decks. Because both decks place the element first, they also draw the same mismatch sample for it, which the same check shows.
 
-**The transients started from a false point in some samples.** With the nodeset alone, 3 of 33 runs (`signoff sim signoff/cistherm.toml model`, 2026-12-21) started one transient at −40 °C with Vptat 15 to 37 mV low, still recovering two cycles later, and read a converter offset of −35 to +2.5 mV, so error_2pt reached 46 °C. The element's inner nodes are now held at the same values for the transients' operating points (`.ic`), and the model fails unless both transients sample the element's outputs within 5 mV of the deck's own operating point. The sampling capacitors' average current moves Vptat by up to about 0.8 mV at fast and 125 °C with sel held at 1, so a tighter bound would fail good runs.
+**The transients started from a false point in some samples.** With the nodeset alone, 3 of 33 runs (`signoff sim signoff/cistherm.toml model`, 2026-12-21) started one transient at −40 °C with Vptat 15 to 37 mV low, still recovering two cycles later, and read a converter offset of −35 to +2.5 mV, so error_2pt reached 46 °C. The element's inner nodes are now held at the same values for the transients' operating points (`.ic`), and the model fails unless both transients sample the element's outputs within 5 mV of the deck's own operating point. The sampling capacitors' average current moves Vptat by up to about 0.8 mV at fast and 125 °C with sel held at 1 (a rerun of the fast nominal run's 125 °C deck, outside CI), so a tighter bound would fail good runs.
 
 **The temperature reverted after a reset.** ngspice's `reset` restores the header's `.temp`, so the transients ran at the corner's temperature whatever the deck had set. The deck sets the temperature again after each reset.
 
-**The output common mode collapsed after the reset was released.** With the CMFB node left to its switched refresh alone, its operating point rested on leakage, and after one cycle the outputs fell to 20 mV at 125 °C. The 33 MΩ equivalent of the refresh, as in the stability bench, stays in the transient, where it acts on the common mode alone.
+**The output common mode collapsed after the reset was released.** With the CMFB node left to its switched refresh alone, its operating point rested on leakage, and after one cycle the outputs fell to 20 mV at 125 °C (a rerun of the tt nominal run's 125 °C deck with its waveforms written, outside CI). The 33 MΩ equivalent of the refresh, as in the stability bench, stays in the transient, where it acts on the common mode alone.
 
-**A transient stopped at slow and −40 °C.** The nominal run stopped at 2.6 µs with "timestep too small" after a failed Newton solve (the NaN restart of ngspice-45). With the step held to 2 ns it ran through, for about 30 % more CPU, and none of the 33 runs of the two sweeps that followed stopped.
+**A transient stopped at slow and −40 °C.** The nominal run stopped at 2.6 µs with "timestep too small" after a failed Newton solve (`signoff sim signoff/cistherm.toml model --corner slow --samples 2`, 2026-12-21; the NaN restart of ngspice-45). With the step held to 2 ns it ran through, for about 30 % more CPU, and none of the 33 runs of the two sweeps that followed stopped.
 
 ## OTA and reference
 
