@@ -193,6 +193,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `.ci/run` in a clean clone of 37de6d2 beside the project, with the model bench (33 runs), its fault (3 runs), the logic bench and the OpenROAD flow, 2026-12-21, user and system CPU from `/usr/bin/time` | 132 min | 23 min 25 s |
 | `.ci/run` in a clean clone of f8dd204 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 122 min | 21 min 31 s |
 | `.ci/run` in a clean clone of 25b89b9 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 123 min | 21 min 6 s |
+| `.ci/run` in a clean clone of 36fba37 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 109 min | 19 min 32 s |
 
 A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). The 200-cycle figures above are of the schematic element, because no whole-circuit run on the extracted element has reached its end: the three points run on it stopped at 56.5 to 101.5 µs (commit 3180fbf, above). A sensor run now takes 37 to 39 CPU-minutes where it runs through, and six of the nine sensor points and two of the three supply points stop, so the whole-circuit benches stay out of CI. The design notes give where the time goes and what was tried.
 
