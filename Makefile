@@ -51,11 +51,11 @@ flow:
 
 # one whole-circuit conversion at the typical corner and 27 C
 sim: setup rtl
-	signoff sim benches/whole_circuit.toml sensor --corner tt --at temp=27
+	signoff sim signoff/cistherm.toml sensor --corner tt --at temp=27
 
 # one power-up at 27 C, conversions at 1.08 V and, after a step, at 1.32 V
 supply: setup rtl
-	signoff sim benches/whole_circuit.toml supply --corner tt
+	signoff sim signoff/cistherm.toml supply --corner tt
 
 # short benches with the passives against the transistors, outside CI
 crossed: setup

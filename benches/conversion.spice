@@ -2,7 +2,6 @@
 * The including deck sets vlogic, tclk and treset, drives the nodes vsup (the supply) and
 * start_unit (start, 0 to 1), and defines the logic model cistherm_logic, whose
 * conversion length differs per bench.
-.include sg13g2_stdcell.spice
 .include circuit/integrator1.spice
 .include circuit/integrator2.spice
 .include circuit/modulator.spice

@@ -34,6 +34,9 @@ set wr_vecnames
 * ngspice limits the step to the print step, so that is kept coarse
 tran 100n $&tstop
 
+* Newton iterations and time points, which a stop's record needs
+rusage everything
+
 * waveforms for the figures that need phase edges
 let phi1 = v(xip.xmod.phi1)
 let phi1e = v(xip.xmod.phi1e)

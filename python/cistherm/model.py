@@ -422,16 +422,20 @@ def figures(folder):
 
 # block simulations
 
-def deck(folder, name, title, body, extra=()):
-    """Write a top deck that includes the corner's header, the cells and a bench body."""
+def corner_includes():
+    """Return the lines that include the corner's header and the cells."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise WaveError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return [f'.include "{header}"', f'.include "{netlist}"']
+
+
+def deck(folder, name, title, body, extra=()):
+    """Write a top deck that includes the corner's header, the cells and a bench body."""
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
-        handle.write("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *extra,
-                                f".include {body}", ".end", ""]))
+        handle.write("\n".join([title, *corner_includes(), *extra, f".include {body}", ".end", ""]))
     return path
 
 
@@ -474,7 +478,8 @@ def element_start(folder, temperature):
     return [f".nodeset {voltages}", f".ic {voltages}"]
 
 
-def run_all(folder):
+def simulate_blocks(folder):
+    """Write and simulate the element deck and the first integrator's decks in the run folder."""
     simulate(folder, deck(folder, "element.sp", "cistherm model: sensing element",
                           "benches/model_element.spice"))
     for temperature in CONVERTER_C:
@@ -485,6 +490,10 @@ def run_all(folder):
                                *element_start(folder, temperature)]))
         os.replace(os.path.join(folder, "converter.txt"),
                    os.path.join(folder, f"converter_{temperature:g}.txt"))
+
+
+def run_all(folder):
+    simulate_blocks(folder)
     figures(folder)
 
 
