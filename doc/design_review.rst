@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor and supply benches and their rows are in ``benches/whole_circuit.toml`` and do not run in CI yet, because one 200-cycle run costs more than its budget and most points stop on the simulator's defect, so their rows stand in ``signoff/pending`` too. A figure that a bench prints and no row judges is not cited here as covering a finding.
+The findings DR1 to DR13 come from reading the plan before any circuit existed, and the plan was fixed before design work began. A second reading of the plan and the specification added the cases R1 to R3. The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the finding's key stands in ``signoff/pending``. The sensor, supply and agreement benches run in CI at every corner, but most of their points stop on the simulator's defect, so their rows stand in ``signoff/pending`` with each stop, and split rows judge the points that run through. A figure that a bench prints and no row judges is not cited here as covering a finding.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - No block made the common-mode levels, and the element's ground had no port. With the adder reset to 0.7 V on both plates, the summing node fell to about 0.57 V at the strobe, below the preamplifier's headroom at ss, −40 °C.
      - Serious
      - The ``reference`` cell makes vcmi, vcmo and vcmp from one PTAT current. The element has the port ``vss_sense``. The adder's input plates are held at vcmo and its summing nodes at vcmp in φ1.
-     - ``sensor_settle_vcmi`` to ``sensor_move_vcmp`` and ``sensor_preamp_tail`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list). The short benches' ``ota_tail_headroom``, ``preamp_tail_headroom`` and ``preamp_pair_headroom`` judge the levels in CI.
+     - ``sensor_settle_vcmi`` to ``sensor_move_vcmp`` and ``sensor_preamp_tail`` on the sensor bench, which stand in the pending list for the points where the bench stops and for the misses of vcmi and vcmo. The short benches' ``ota_tail_headroom``, ``preamp_tail_headroom`` and ``preamp_pair_headroom`` judge the levels in CI.
    * - DR2
      - The input swap does not cancel the OTA's offset, which moves μ by 0.71·10⁻³ per millivolt.
      - Serious
@@ -26,12 +26,12 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - The first decision after a reset sees exactly zero input, so an unresolved comparator could put an unknown into sel and the decimator.
      - Serious
      - sel is forced to 0 in the first counted cycle, the decimator sums the applied sel, and bs is read as ``bs === 1``.
-     - The row ``handshake``, whose test drives bs to x and checks sel. ``sensor_data`` in ``benches/whole_circuit.toml`` runs outside CI (``sensor_rows`` in the pending list), and ``logic_reset``, the Icarus reset test, counts unknown output bits after a reset with clk, start and bs unknown.
+     - The row ``handshake``, whose test drives bs to x and checks sel. ``sensor_data`` on the sensor bench (0 where it runs through, pending for the points that stop), and ``logic_reset``, the Icarus reset test, counts unknown output bits after a reset with clk, start and bs unknown.
    * - DR4
      - rst_int release and a sel change could reach the switches while a phase is on, leaving a start error of 87.5 mV in y1.
      - Serious
      - sel and rst_int pass through gap latches that are open only while φ1 and φ2 are both low. The reset acts in φ1 of the first counted cycle.
-     - ``sensor_controls`` and ``sensor_control_edge`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list). ``tests/test_bench.py`` checks that code on a late control edge and on a power-up glitch.
+     - ``sensor_controls`` and ``sensor_control_edge`` on the sensor bench, both in the pending list for the points that stop, and ``sensor_control_edge`` for its miss (0.34 to 0.55 ns against 5 ns). ``tests/test_bench.py`` checks that code on a late control edge and on a power-up glitch.
    * - DR5
      - The 25 and 125 °C trim extrapolates curvature to −40 °C, where a quadratic term leaves 4.3 times its mid-span value.
      - Serious
@@ -51,17 +51,17 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - With reversal the second integrator would have k2 = 1 and cross-connect to y1 while the first integrates.
      - Minor
      - The second integrator is a plain delaying integrator in its own netlist.
-     - The rows ``function_typical`` and ``mu_tracking`` on the sensor bench's ``mu_error``, which stand in the pending list while the bench is not in CI.
+     - The rows ``function_typical``, ``mu_tracking_tt`` and ``mu_tracking_slow`` on the sensor bench's ``mu_error``, and ``mu_tracking`` in the pending list for the points that stop.
    * - DR9
      - Shorting Ci for reset puts the OTA inputs at 0.55 V, leaving the input pair's tail about 16 mV at ss, −40 °C.
      - Minor
      - The reset ties each Ci plate to its own common mode.
-     - ``sensor_vin1``, the first integrator's input common mode against vcmi in the first five cycles, in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list).
+     - ``sensor_vin1``, the first integrator's input common mode against vcmi in the first five cycles, in the pending list, missed at 125 °C (281 and 433 mV against 20 mV).
    * - DR10
      - No 200-cycle run produced data or done, so the decimator was never checked against the transistor bitstream.
      - Minor
      - The logic has the parameter CYCLES, 200 in the whole-circuit benches.
-     - ``sensor_data`` and ``supply_data`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list).
+     - ``sensor_data`` and ``supply_data``, 0 at the three sensor points that run through and in the pending list for the points that stop.
    * - DR11
      - The supply budget assumed that the Vptat and Vref output currents track, but their drains sit 0.4 V apart.
      - Minor
@@ -121,17 +121,17 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
      - Open, carried by G1 and G2 below. Each stop is one Newton step that diverges, which ngspice cannot back out of with the kit's OSDI models. The measurements and every attempt are in the design notes.
-     - ``function_typical`` and ``mu_tracking``, which can run in CI only once a run fits its budget (pending). No row judges the CPU of a run, which the README records by run.
+     - ``function_typical`` and ``mu_tracking_tt`` and ``mu_tracking_slow`` in CI, and ``mu_tracking`` in the pending list for the six points that stop. No row judges the CPU of a run, which the README records by run.
    * - F4
      - Figures that no row judges were cited as covering findings.
      - Serious
-     - The table above no longer cites them. The clocks, trim, stability and offset benches' figures are rows now. The preamplifier's gain has no row, because the plan gives it no figure. The rows on the sensor bench's figures come with the bench in CI.
-     - ``mu_mid``, ``comparator_ok``, ``latch_ok``, ``comparator_decision``, ``preamp_tail_headroom``, ``preamp_pair_headroom``, ``ota_gain``, ``ota_tail_headroom`` and ``ota_offset``, and ``sensor_rows`` in the pending list.
+     - The table above no longer cites them. The clocks, trim, stability and offset benches' figures are rows now. The preamplifier's gain has no row, because the plan gives it no figure. The sensor bench's figures are rows in CI.
+     - ``mu_mid``, ``comparator_ok``, ``latch_ok``, ``comparator_decision``, ``preamp_tail_headroom``, ``preamp_pair_headroom``, ``ota_gain``, ``ota_tail_headroom`` and ``ota_offset``, and the sensor bench's rows from ``sensor_data`` to ``sensor_preamp_tail``, which stand in the pending list for the points that stop and for their misses.
    * - F5
      - The conversion starts before the reference and the element have settled.
      - Serious
      - The reference is buffered, the bench clock is stopped until five cycles before the conversion, and the conversion starts at 55.2 µs, after the element's μ has settled to 8·10⁻⁴ at every corner and temperature (30 to 51 µs in a scratch deck). The sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle.
-     - Open. ``sensor_settle_mu``, ``sensor_settle_vptat`` to ``sensor_settle_vcmp`` and ``supply_settle_mu`` in ``benches/whole_circuit.toml``, outside CI (``sensor_rows`` in the pending list), where vcmi is still 19 to 48 mV off at the start and μ 1.05·10⁻³ at fast and 125 °C.
+     - Open. ``sensor_settle_mu``, ``sensor_settle_vptat`` to ``sensor_settle_vcmp`` and ``supply_settle_mu`` in CI (pending list), where vcmi is still 17 to 51 mV off at the start at the points that run through.
    * - F6
      - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.
      - Minor
@@ -256,17 +256,17 @@ The landed project was read again once the element held its rows at every corner
      - The sensor deck at slow and −40 °C stops at 14.1 µs with "timestep too small", and a build of ngspice-45 that restores the last accepted solution before a retry runs through. In the installed ngspice a failed Newton solve leaves NaN in the iterate that the kit's OSDI devices restart from.
      - Serious
      - A point where the installed ngspice stops stands in the pending list under each of its rows with a reason that starts with 'tool:', and the circuit keeps fewer and cleaner events. No margin is traded for it.
-     - The pending list, where ``function_typical``, ``mu_tracking``, ``power`` and ``supply`` give each stopping point with its time and the last time point's Newton iterations, and the stand-in rows at xtrtol 2 in ``benches/whole_circuit.toml``. No diagnostic build of ngspice was run on the present circuit's stops.
+     - The pending list, where ``mu_tracking``, ``supply`` and ``model_agreement`` give each stopping point with its time and the last time point's Newton iterations, and the split rows that judge the points that run through. No diagnostic build of ngspice was run on the present circuit's stops.
    * - G2
      - A whole-circuit run costs 70 to 110 CPU-minutes, so the sensor and supply benches cannot run in CI.
      - Serious
      - Area-scaled groups in the element, an nMOS tap tree, a leaner clock generator and switch drive, a stopped bench clock while the element settles, and a supply bench of one power-up with two 64-cycle conversions read with the residue.
-     - Open. The 30 µs cut at tt went from 594 to 347 CPU-seconds and from 700 to 492 points a cycle, with 341 MOS, and a full run still costs 38 CPU-minutes at tt and 125 °C against 25. The README's tables, by run, and ``whole_circuit_cpu`` in the pending list.
+     - Open. The 30 µs cut at tt went from 594 to 347 CPU-seconds and from 700 to 492 points a cycle, with 341 MOS, and a full run on the extracted element still costs 46 to 48 CPU-minutes against 25. The benches run in CI, where most of their points stop early. The README's tables, by run, and ``whole_circuit_cpu`` in the pending list.
    * - G3
      - The common modes came from a resistor string of 0.2 to 0.8 MΩ, which the idle reset pulled about 207 mV off its level.
      - Serious
      - Each common mode is buffered (design notes).
-     - Open. ``sensor_settle_vcmi`` to ``sensor_settle_vcmp`` and ``sensor_move_vcmi`` to ``sensor_move_vcmp`` in ``benches/whole_circuit.toml``, outside CI, where vcmi and vcmo still move by 20 to 76 mV against 5 mV at the points that ran through. ``pm_reference`` in CI judges the buffer's loop.
+     - Open. ``sensor_settle_vcmi`` to ``sensor_settle_vcmp`` and ``sensor_move_vcmi`` to ``sensor_move_vcmp`` in CI, where vcmi and vcmo still move by 18 to 75 mV against 5 mV at the points that run through (pending list). ``pm_reference`` in CI judges the buffer's loop.
    * - G4
      - The tap tree and trim inverters are 68 of 483 MOS and are static during a conversion.
      - Minor
@@ -281,17 +281,17 @@ The landed project was read again once the element held its rows at every corner
      - The element settles last, up to 41 µs after a 5 µs ramp at fast and 125 °C, and a start error biases a sinc2 reading by about 2δτ/N.
      - Serious
      - The conversion starts at 55.2 µs, after the element's μ is within 8·10⁻⁴ of its final value at every corner and temperature (30 to 51 µs in a scratch deck of the element alone), and the supply bench powers up once and steps the supply between its conversions.
-     - ``sensor_settle_mu`` and ``supply_settle_mu``, at most 8·10⁻⁴, with ``sensor_settle_vptat`` and ``sensor_settle_vref``, in ``benches/whole_circuit.toml`` and outside CI. ``sensor_settle_mu`` is missed at fast and 125 °C (1.05·10⁻³), so W1 is open there.
+     - ``sensor_settle_mu`` and ``supply_settle_mu``, at most 8·10⁻⁴, with ``sensor_settle_vptat`` and ``sensor_settle_vref``, in CI. ``sensor_settle_mu`` holds where the sensor bench runs through (at most 5.6·10⁻⁴), and W1 stays open at the points that stop, at fast and 125 °C among them, and on the supply bench, which stops at every corner.
    * - W2
      - One stopping point leaves every point of its row unjudged.
      - Serious
-     - ``mu_tracking`` and ``supply`` are split by corner into project rows on the same runs.
-     - ``mu_tracking_tt``, ``mu_tracking_slow``, ``mu_tracking_fast``, ``supply_tt``, ``supply_slow`` and ``supply_fast``.
+     - ``mu_tracking`` and ``model_agreement`` are split into project rows on the same runs, over the points that run through.
+     - ``mu_tracking_tt`` (tt at 27 and 125 °C), ``mu_tracking_slow`` (slow at 125 °C) and ``model_agreement_tt``. No supply point runs through, so ``supply`` has no split row.
    * - W3
      - The stand-ins and the cause of a stop were not shown.
      - Serious
      - Each 'tool:' item gives the stop time, ngspice's message and the last point's Newton iterations, and names its stand-in or says plainly that the row is not measured there.
-     - The pending list's whole-circuit items and the stand-in rows in ``benches/whole_circuit.toml``, run outside CI.
+     - The pending list's whole-circuit items. Each row that stops is not measured there in CI, and its item says so. The stand-in decks at xtrtol 2 were dropped, because the one run on the extracted element, at tt and 27 °C, stopped, while the sensor bench itself now runs through there.
    * - W4
      - The CPU targets did not add up, and rows written without the locked rows' points make runs of their own.
      - Serious
@@ -326,7 +326,7 @@ The landed project was read again once the element held its rows at every corner
      - The simulated extraction would be larger than the budget assumes.
      - Serious
      - Each group's middle nodes are one net, and the resistor pieces are few and long (33 rppd in the element).
-     - The extraction holds 79 MOS and 37 rppd with parallel fingers merged and shorted dummy transistors dropped. No whole-circuit run on it is in CI yet, so ``whole_circuit_cpu`` stays in the pending list.
+     - The extraction holds 79 MOS and 37 rppd with parallel fingers merged and shorted dummy transistors dropped. A whole-circuit run on it costs 46 to 48 CPU-minutes, so ``whole_circuit_cpu`` stays in the pending list.
    * - M3
      - The start-up bench read device currents by instance name, which an extraction does not have.
      - Serious
@@ -336,7 +336,7 @@ The landed project was read again once the element held its rows at every corner
      - The model would be told to reproduce a gap between μ and the input ratio whose cause is unknown.
      - Serious
      - The model bench runs a short transient of the first integrator at each fixed sel and takes the converter's offset from its steps.
-     - ``error_2pt`` and ``resolution`` read those transients. ``cistherm:spec:model_agreement`` stays in the pending list, because its whole-circuit runs are not in CI.
+     - ``error_2pt`` and ``resolution`` read those transients. ``model_agreement_tt`` judges the model against the whole circuit at tt (mu_delta 0), and ``model_agreement`` stands in the pending list, because the whole-circuit run stops at slow and fast.
    * - M5
      - Two planted faults would not be caught as offered.
      - Minor
@@ -371,7 +371,7 @@ The buffered reference, the clock generator with one RC ladder and the switch dr
      - At a sel change the first integrator's sampling plates take 47 to 58 fC from vcmi. A 70 fC step moved vcmi by 11.4 mV at its peak and 2.7 mV 420 ns later at tt.
      - Minor
      - Open. A 50 fC kick on the present cell at tt leaves 2.05 mV after 420 ns (scratch deck), not checked at slow or fast.
-     - ``sensor_move_vcmi`` in ``benches/whole_circuit.toml``, outside CI, read at the end of every phase over the conversion, where it is missed (20 to 51 mV).
+     - ``sensor_move_vcmi`` in CI, read at the end of every phase over the conversion, where it is missed (18 to 54 mV, pending list).
    * - K4
      - The reference draws 1.91 µW beyond its bias current at tt, against the plan's 0.6 µW share.
      - Minor

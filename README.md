@@ -117,29 +117,27 @@ The self-checking logic bench (`benches/logic_tb.sv`) runs the control around a 
 
 The setup slack is set by bs, which the flow takes 35 ns after the rising edge (the comparator_decision limit), against the 40 ns of the shortest gap. A planted decimator fault that drops the last cycle's selection is caught by logic_bench.
 
-### Whole-circuit runs outside CI
+### Whole circuit
 
-The sensor, supply and stand-in benches are in `benches/whole_circuit.toml` with their rows, and CI does not run them yet. The runs below predate the drawn element and used its schematic. On the extraction, the three points that had run through here were run again, and all three stopped with "timestep too small" (the sensor bench at tt and 125 °C at 56.5 µs, its stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, commit 3180fbf), so the schematic-element runs stand in for the sensor rows. The runs below are `signoff sim benches/whole_circuit.toml BENCH --corner CORNER` of 2026-12-21 on commit 985f156 (the supply stand-in on 8aceec3, whose decks differ only in their split), schematic, one ngspice thread each, up to eighteen runs sharing the eight cores. A stop is "timestep too small" after a failed Newton solve, with the Newton iterations of the last time point from a rerun of the same deck with `rusage`.
+The sensor bench runs the whole circuit from power-up through one 200-cycle conversion at code 8, with every analog block as transistors, the extracted element and the logic in Icarus through d_cosim. It runs at every corner at −40, 27 and 125 °C, and the supply bench powers up once at 27 °C, converts 64 cycles at 1.08 V, steps the supply to 1.32 V and converts again. The agreement bench runs the sensor bench's conversion at the corner's own temperature beside the model, which it feeds from its own block simulations at that corner. All three are in the CI configuration.
+
+Six of the nine sensor points, every supply point and two of the three agreement points stop with "timestep too small" after a failed Newton solve, the simulator's defect that the design notes describe. Each stands in `signoff/pending` with its time and the Newton iterations of its last time point. The rows `mu_tracking_tt`, `mu_tracking_slow` and `model_agreement_tt` judge the locked rows at the points that run through. The figures below are from `signoff sim signoff/cistherm.toml BENCH --corner CORNER` of 2026-12-22 on commit bdd8477, extracted element, fifteen runs sharing the eight cores.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt, 1.2 V | stopped at 62.5 µs (1,212) | stopped at 118.5 µs (1,022) | mu_error 5.2·10⁻⁵, 38.4 µW, 38 CPU-min |
-| slow, ss, 1.08 V | stopped at 53.6 µs (1,212) | stopped at 111.5 µs (1,023) | mu_error 2.4·10⁻⁴, 30.5 µW, 37 CPU-min |
-| fast, ff, 1.32 V | stopped at 59.5 µs (1,021) | stopped at 72.5 µs (1,212) | mu_error 3.3·10⁻⁴, 48.8 µW, 39 CPU-min |
+| tt, 1.2 V | stopped at 58.5 µs | mu_error 7.4·10⁻⁴, 29.2 µW, 47.5 CPU-min | mu_error 9.2·10⁻⁵, 39.6 µW, 46.0 CPU-min |
+| slow, ss, 1.08 V | stopped at 52.6 µs | stopped at 198.5 µs | mu_error 2.7·10⁻⁴, 31.4 µW, 46.3 CPU-min |
+| fast, ff, 1.32 V | stopped at 61.5 µs | stopped at 51.5 µs | stopped at 227.5 µs |
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| supply, 27 °C | 0.086 °C on commit 985f156, with clk from a 2 ns-edge source through 1 kΩ; the shift depends on the clock's edges and is larger when clk comes from standard cells; not measured on the landed design; 31 CPU-min | stopped at 50.5 µs, "trouble with node vdd" (1,010) | stopped at 156.5 µs (1,212) |
-| sensor stand-in at xtrtol 2 | ran through at −40 °C (mu_error 8.1·10⁻⁴, 22.0 µW, 45 CPU-min) and 27 °C (mu_error 6.7·10⁻⁴, 28.3 µW, 44 CPU-min) | stopped at 51.6 µs (−40 °C) and 84.5 µs (27 °C) | stopped at 56.5 µs (−40 °C) and 71.5 µs (27 °C) |
-| supply stand-in at xtrtol 2 | not run, the supply bench ran through | stopped at 84.5 µs | stopped at 67.5 µs |
+| supply, 27 °C | stopped at 117.5 µs | stopped at 81.5 µs | stopped at 62.5 µs |
+| agreement, at the corner's temperature | mu_delta 0 (μ 0.45264 from both) | stopped at 52.6 µs | stopped at 227.5 µs |
 
-mu_error is \|μ − Vptat/Vref\| of the converter's own inputs, weighted like the sinc2 output and read where φ1e takes the charge (limit 0.015 for function_typical and mu_tracking). The power is the supply power averaged over the conversion, without the logic (limit 40 µW at tt and 27 °C, where only the stand-in went through), and the number in brackets after a stop is the Newton iterations of the last time point. At the three points that ran through, the decimator's data equalled the bench's own sinc2 of the strobed bits, no control edge fell inside a phase, and the preamplifier's tail kept 0.15 to 0.20 V. Several project rows on these runs are missed, which the design notes describe:
-- every sel and rst edge comes 0.23 to 0.55 ns after a phase's mid-rail fall, against the 5 ns of `sensor_control_edge`;
-- the first integrator's input common mode sits 0.31 to 0.53 V above vcmi at the end of φ1 in the first five cycles, against the 20 mV of `sensor_vin1`;
-- vcmi and vcmo move by 20 to 51 mV and 65 to 76 mV over a conversion, against the 5 mV of the movement rows, and vcmi is still 19 to 48 mV from its settled value at the start;
-- at fast and 125 °C, μ of the element's outputs in the first counted cycle is 1.05·10⁻³ from its settled value, against the 8·10⁻⁴ of `sensor_settle_mu`.
-
-At tt and 27 °C the stand-in at xtrtol 2 meets function_typical's limit (mu_error 6.7·10⁻⁴) and power's (28.3 µW), so the main function converts at the typical corner on the schematic, but not in CI and not on the sensor bench itself.
+mu_error is \|μ − Vptat/Vref\| of the converter's own inputs, weighted like the sinc2 output and read where φ1e takes the charge (limit 0.015 for function_typical and mu_tracking). The power is the supply power averaged over the conversion, without the logic (limit 40 µW for power at tt and 27 °C). mu_delta is the distance of the whole circuit's 200-cycle μ from the model's at the same code, corner and temperature (limit 0.005), and at tt both read the decimator output 9,098, with Vptat/Vref 0.45190 in the circuit and 0.45189 in the model. At the three sensor points that ran through, the decimator's data equalled the bench's own sinc2 of the strobed bits, no control edge fell inside a phase, and the preamplifier's tail kept 0.156 to 0.240 V. Several of the bench's own rows are missed there, which the design notes describe:
+- every sel and rst edge comes 0.34 to 0.55 ns after a phase's mid-rail fall, against the 5 ns of `sensor_control_edge`;
+- the first integrator's input common mode sits 281 and 433 mV above vcmi at the end of φ1 in the first five cycles at 125 °C (12.6 mV at tt and 27 °C), against the 20 mV of `sensor_vin1`;
+- vcmi and vcmo move by 18 to 54 mV and 30 to 75 mV over a conversion, against the 5 mV of the movement rows, vcmi is still 17 to 51 mV from its settled value at the start, vcmo 8.6 mV at tt and 27 °C, and Vref 1.04 mV at slow and 125 °C against 1 mV.
 
 ### What a whole-circuit run costs
 
@@ -161,8 +159,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`); with the schematic element (commit 985f156) it stopped with "timestep too small" at 118.5 µs after about 13 CPU-minutes |
-| `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner, in about 31 CPU-minutes on the schematic element (commit 985f156) |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`), in about 48 CPU-minutes (commit bdd8477) |
+| `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner; on commit bdd8477 it stopped with "timestep too small" at 117.5 µs after 18 CPU-minutes |
 | `make layout` | draws the sensing element in Magic and writes `build/layout/element.gds` and its extraction with parallel fingers merged, `build/layout/element_extracted.spice`, which the benches simulate |
 | `make picture` | redraws `doc/element_layout.png` from the GDS |
 | `make flow` | runs the control logic through the OpenROAD flow into `build/flow` and prints its routing violations, the worst setup and hold slack at the slow and fast corners with a 5 % derate, and its power at the typical corner |
@@ -172,7 +170,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `python3 -m cistherm.model figures RUN` | reads the block-simulation files of a model run folder again and prints its figures (with `PYTHONPATH=python`) |
 | `python3 tools/fit_curvature.py RUN/temperature.dat` | fits the reading's curvature constant to a trim-bench sweep at tt and rewrites `python/cistherm/curvature.py` |
 
-`make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`, or `signoff sim benches/whole_circuit.toml BENCH --corner tt --at temp=27` for the whole-circuit benches sensor, supply and their stand-ins at xtrtol 2 (sensor_xtrtol2, supply_xtrtol2).
+`make check` is the test command, and `.ci/run` calls it. To work on one bench at one corner, use `signoff sim signoff/cistherm.toml BENCH --corner tt`, with `--at temp=27` to run one of the sensor bench's three temperatures.
 
 ## CPU time
 
@@ -194,11 +192,13 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `.ci/run` in a clean clone of f8dd204 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 122 min | 21 min 31 s |
 | `.ci/run` in a clean clone of 25b89b9 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 123 min | 21 min 6 s |
 | `.ci/run` in a clean clone of 36fba37 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 109 min | 19 min 32 s |
+| one 200-cycle sensor run on the extracted element, commit bdd8477 (tt at 27 and 125 °C and slow at 125 °C through), `signoff sim signoff/cistherm.toml sensor` of 2026-12-22, fifteen runs sharing the machine, ngspice's own analysis time | 47.5, 46.0 and 46.3 min | about 48 min |
+| the stopped whole-circuit runs of the same day, to their stops (sensor, supply and agreement benches) | 1.0 to 40.9 min | |
 
-A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). The 200-cycle figures above are of the schematic element, because no whole-circuit run on the extracted element has reached its end: the three points run on it stopped at 56.5 to 101.5 µs (commit 3180fbf, above). A sensor run now takes 37 to 39 CPU-minutes where it runs through, and six of the nine sensor points and two of the three supply points stop, so the whole-circuit benches stay out of CI. The design notes give where the time goes and what was tried.
+A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). On the extracted element a sensor run takes 46 to 48 CPU-minutes where it runs through, against 37 to 39 on the schematic element, so it misses its budget (`whole_circuit_cpu` in the pending list). The design notes give where the time goes and what was tried.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. Every row of the short benches is met at the three corners and over the mismatch seeds on the extracted element, including the element's own rows and the two crossed-corner rows at ss and 125 °C, and the drawn element passes DRC, LVS and its own row. Outside CI, `make crossed` runs the short benches with the passives against the transistors. There the element residual misses at ss with best-case resistors (0.98 °C), and so does the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors (50.2 dB against 54 dB), both listed as `crossed_passives`.
 
-The whole-circuit benches convert correctly where ngspice runs through, but a run still costs about 38 CPU-minutes against 25, most points stop on the simulator's defect, and several of their own rows are missed (above). They stay out of CI until both are solved, and function_typical, mu_tracking, power and supply stand in the pending list with what was measured. The model's agreement with the whole circuit (model_agreement) waits for whole-circuit runs in CI, and with it the IP's power goal, which adds the transistors' power to the routed logic's. The stretch row error_1pt_stretch is missed (4.32 °C against 3 °C) and gates nothing.
+The whole circuit converts correctly in CI at the three points where ngspice runs through, and function_typical, power and the agreement at tt are met there. The other six sensor points, the supply bench and the agreement at slow and fast stop on the simulator's defect, so mu_tracking, supply and model_agreement stand in the pending list with each stop, and the split rows judge the points that run. A run costs about 47 CPU-minutes against 25, and several of the sensor bench's own rows are missed (above). The stretch row error_1pt_stretch is missed (4.32 °C against 3 °C) and gates nothing.
