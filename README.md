@@ -113,9 +113,9 @@ The self-checking logic bench (`benches/logic_tb.sv`) runs the control around a 
 | flow_routing: violations after detailed routing | 0 | 0 |
 | flow_setup: worst setup slack, slow and fast | ≥ 0 ns | 3.70 ns |
 | flow_hold: worst hold slack, slow and fast | ≥ 0 ns | 0.18 ns |
-| logic_power: routed logic at 1 MHz, typical library, activity 0.5 on every net | ≤ 40 µW | 11.2 µW |
+| logic_power: routed logic at 1 MHz, typical library, activity of one simulated conversion | ≤ 40 µW | 8.49 µW |
 
-The setup slack is set by bs, which the flow takes 35 ns after the rising edge (the comparator_decision limit), against the 40 ns of the shortest gap. A planted decimator fault that drops the last cycle's selection is caught by logic_bench.
+The setup slack is set by bs, which the flow takes 35 ns after the rising edge (the comparator_decision limit), against the 40 ns of the shortest gap. The power takes its switching activity from one 1024-cycle conversion at μ = 0.45 in Icarus (`benches/logic_activity_tb.sv`), which annotates every port and flop output of the routed netlist, and its figure is from a flow run of 2026-12-22 (`SIGNOFF_DIR=build/flow_activity bash flow/run.sh`, outside CI), where the other figures were the same as in CI. With an activity of 0.5 on every net the same routed logic gave 11.2 µW. A planted decimator fault that drops the last cycle's selection is caught by logic_bench.
 
 ### Whole circuit
 

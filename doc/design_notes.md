@@ -148,6 +148,8 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 **Leakage of the wrong corner.** OpenSTA takes every corner's leakage from the first Liberty file it reads, so with the slow library read first the typical power came out at 9.87 µW instead of 10.07 µW (at an activity of 0.5 on the inputs alone, scratch flow runs of 2026-12-21, outside CI). The typical library is read first.
 
+**The logic's power assumed an activity of 0.5 on every net.** That gave 11.2 µW, and with the analog blocks' 29.2 µW at tt and 27 °C (sensor bench, commit bdd8477) the IP came to 40.4 µW against 40 µW. The flow now takes the activity from one simulated 1024-cycle conversion. OpenSTA's read_vcd matches VCD names to pins, so it annotated only the 28 ports, because the RTL's registers are nets of the routed netlist and their flops carry synthesis names (count[3]$_DFFE_PN0P_), and the power came out at 7.92 µW. `flow/figures.tcl` now writes a copy of the VCD in which every register bit also appears under its flop's output pin, and fails unless every flop is matched. All 75 flop outputs and the 28 ports are annotated, and the routed logic draws 8.49 µW (flow run of 2026-12-22, outside CI), so the IP comes to 37.7 µW.
+
 **Unknown bits miscounted.** `$isunknown` of Icarus 13 returned 1 for some concatenations of known bits, so the benches count unknown bits with `$countbits`.
 
 ## Model of errors and noise
