@@ -193,7 +193,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `.ci/run` in a clean clone of 25b89b9 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 123 min | 21 min 6 s |
 | `.ci/run` in a clean clone of 36fba37 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 109 min | 19 min 32 s |
 | one 200-cycle sensor run on the extracted element, commit bdd8477 (tt at 27 and 125 °C and slow at 125 °C through), `signoff sim signoff/cistherm.toml sensor` of 2026-12-22, fifteen runs sharing the machine, ngspice's own analysis time | 47.5, 46.0 and 46.3 min | about 48 min |
-| the stopped whole-circuit runs of the same day, to their stops (sensor, supply and agreement benches) | 1.0 to 40.9 min | |
+| one 200-cycle sensor run at fast, the same day, to its stop at 227.5 µs at 125 °C (no fast point runs through) | 40.9 min | |
+| the other stopped whole-circuit runs of the same day, to their stops (sensor, supply and agreement benches) | 1.0 to 35.4 min | |
 
 A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). On the extracted element a sensor run takes 46 to 48 CPU-minutes where it runs through, against 37 to 39 on the schematic element, so it misses its budget (`whole_circuit_cpu` in the pending list). The design notes give where the time goes and what was tried.
 
