@@ -62,7 +62,7 @@ for cell, instance in instances:
 moved = 0.0
 dummies = 0
 written = []
-count = 0
+capacitors = []
 for line in lines:
     if line.startswith("X"):
         tokens = [clean(t) if "=" not in t else t for t in line.split()]
@@ -84,13 +84,22 @@ for line in lines:
         bb = owner.get(b, [b])
         pairs = [(x, y) for x in aa for y in bb if x != y]
         for x, y in pairs:
-            count += 1
-            written.append(f"C{count}b {x} {y} {farad / len(pairs):.6g}")
+            capacitors.append((min(x, y), max(x, y), farad / len(pairs), "b"))
         continue
-    count += 1
-    written.append(f"C{count} {a} {b} {farad:.6g}")
+    capacitors.append((min(a, b), max(a, b), farad, ""))
 if not owner:
     sys.exit("error: no rppd body found in the extraction")
+
+# Write the capacitors sorted by their nets and numbered in that order. Magic
+# lists them in a different order on each run, which changes ngspice's matrix
+# order and with it the rounding of every simulation.
+ends = [index for index, line in enumerate(written) if line.strip().lower() == ".ends"]
+if len(ends) != 1:
+    sys.exit("error: expected one .ends in the extraction")
+sorted_lines = [f"C{number}{kind} {a} {b} {farad:.6g}"
+                for number, (a, b, farad, kind) in enumerate(sorted(capacitors), start=1)]
+written[ends[0]:ends[0]] = sorted_lines
 open(out, "w").write("\n".join(written) + "\n")
 print(f"netlist: {dummies} shorted dummies dropped, {len(owner)} resistor bodies, "
-      f"{moved * 1e15:.1f} fF split between their ends, wrote {out}")
+      f"{moved * 1e15:.1f} fF split between their ends, {len(capacitors)} capacitors in net "
+      f"order, wrote {out}")

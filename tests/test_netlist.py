@@ -73,3 +73,16 @@ def test_unreadable_capacitance_fails(tmp_path):
     result, _ = run(tmp_path, RAW.replace("C2 mid vss 1f", "C2 mid vss 1.0x"))
     assert result.returncode != 0
     assert "unreadable capacitance" in result.stderr
+
+
+def test_capacitor_order_does_not_follow_the_extraction(tmp_path):
+    result, out = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    reordered = RAW.replace("C0 element_ladder_0/a_10_50# vss 2f\nC1 element_ladder_0/a_10_50# mid 0.5f\nC2 mid vss 1f",
+                            "C7 vss mid 1f\nC3 element_ladder_0/a_10_50# mid 0.5f\nC9 vss element_ladder_0/a_10_50# 2f")
+    assert reordered != RAW
+    again = tmp_path / "again"
+    again.mkdir()
+    result, out_again = run(again, reordered)
+    assert result.returncode == 0, result.stderr
+    assert out_again.read_text() == out.read_text()
