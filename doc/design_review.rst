@@ -31,7 +31,7 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - rst_int release and a sel change could reach the switches while a phase is on, leaving a start error of 87.5 mV in y1.
      - Serious
      - sel and rst_int pass through gap latches that are open only while φ1 and φ2 are both low. The reset acts in φ1 of the first counted cycle.
-     - ``sensor_controls`` and ``sensor_control_edge`` on the sensor bench, both in the pending list for the points that stop, and ``sensor_control_edge`` for its miss (0.34 to 0.55 ns against 5 ns). ``tests/test_bench.py`` checks that code on a late control edge and on a power-up glitch.
+     - ``sensor_controls`` and ``sensor_control_edge`` on the sensor bench, both in the pending list for the points that stop, and ``sensor_control_edge`` for its miss (0.23 to 0.55 ns against 5 ns). ``tests/test_bench.py`` checks that code on a late control edge and on a power-up glitch.
    * - DR5
      - The 25 and 125 °C trim extrapolates curvature to −40 °C, where a quadratic term leaves 4.3 times its mid-span value.
      - Serious
@@ -51,12 +51,12 @@ The findings DR1 to DR13 come from reading the plan before any circuit existed, 
      - With reversal the second integrator would have k2 = 1 and cross-connect to y1 while the first integrates.
      - Minor
      - The second integrator is a plain delaying integrator in its own netlist.
-     - The rows ``function_typical``, ``mu_tracking_tt`` and ``mu_tracking_slow`` on the sensor bench's ``mu_error``, and ``mu_tracking`` in the pending list for the points that stop.
+     - The row ``mu_tracking_hot`` on the sensor bench's ``mu_error`` at 125 °C, and ``function_typical`` and ``mu_tracking`` in the pending list for the points that stop.
    * - DR9
      - Shorting Ci for reset puts the OTA inputs at 0.55 V, leaving the input pair's tail about 16 mV at ss, −40 °C.
      - Minor
      - The reset ties each Ci plate to its own common mode.
-     - ``sensor_vin1``, the first integrator's input common mode against vcmi in the first five cycles, in the pending list, missed at 125 °C (281 and 433 mV against 20 mV).
+     - ``sensor_vin1``, the first integrator's input common mode against vcmi in the first five cycles, in the pending list, missed at 125 °C (281 to 513 mV against 20 mV).
    * - DR10
      - No 200-cycle run produced data or done, so the decimator was never checked against the transistor bitstream.
      - Minor
@@ -121,7 +121,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - One 200-cycle whole-circuit run costs about an hour of CPU and stops with "timestep too small" at several corners, so the sensor and supply benches cannot run in CI.
      - Serious
      - Open, carried by G1 and G2 below. Each stop is one Newton step that diverges, which ngspice cannot back out of with the kit's OSDI models. The measurements and every attempt are in the design notes.
-     - ``function_typical`` and ``mu_tracking_tt`` and ``mu_tracking_slow`` in CI, and ``mu_tracking`` in the pending list for the six points that stop. No row judges the CPU of a run, which the README records by run.
+     - ``mu_tracking_hot`` in CI, and ``function_typical`` and ``mu_tracking`` in the pending list for the six points that stop. No row judges the CPU of a run, which the README records by run.
    * - F4
      - Figures that no row judges were cited as covering findings.
      - Serious
@@ -131,7 +131,7 @@ A reviewer who had no part in the first transistor circuit read it and measured 
      - The conversion starts before the reference and the element have settled.
      - Serious
      - The reference is buffered, the bench clock is stopped until five cycles before the conversion, and the conversion starts at 55.2 µs, after the element's μ has settled to 8·10⁻⁴ at every corner and temperature (30 to 51 µs in a scratch deck). The sensor and supply benches print each input's and common mode's distance from its settled value in the first counted cycle.
-     - Open. ``sensor_settle_mu``, ``sensor_settle_vptat`` to ``sensor_settle_vcmp`` and ``supply_settle_mu`` in CI (pending list), where vcmi is still 17 to 51 mV off at the start at the points that run through.
+     - Open. ``sensor_settle_mu``, ``sensor_settle_vptat`` to ``sensor_settle_vcmp`` and ``supply_settle_mu`` in CI (pending list), where vcmi is still 21 to 51 mV off at the start at the points that run through.
    * - F6
      - The decimator weights cycle i by N − i while the bench averaged the input ratio flat, so a drift of the inputs read as a converter error.
      - Minor
@@ -196,7 +196,7 @@ A clock generator with two shared RC ramps and no detectors was built in a scrat
      - With real loads the cell draws 2.6 µW at tt, 1.6 µW of it crowbar current in the weak holding devices and the inverters that read slow edges, against the plan's 2.0 µW for the clock generator, gap latches and switch drivers together (the landed cell draws 2.8 µW).
      - Minor
      - Lengthen the short holding devices, or set the budget line from a measurement with real loads.
-     - None while the cell is not adopted. ``power`` judges the whole IP only.
+     - None while the cell is not adopted. ``power`` judges the whole IP only, and stands in the pending list while its run stops.
 
 Review of the redesigned sensing element
 ----------------------------------------
@@ -266,7 +266,7 @@ The landed project was read again once the element held its rows at every corner
      - The common modes came from a resistor string of 0.2 to 0.8 MΩ, which the idle reset pulled about 207 mV off its level.
      - Serious
      - Each common mode is buffered (design notes).
-     - Open. ``sensor_settle_vcmi`` to ``sensor_settle_vcmp`` and ``sensor_move_vcmi`` to ``sensor_move_vcmp`` in CI, where vcmi and vcmo still move by 18 to 75 mV against 5 mV at the points that run through (pending list). ``pm_reference`` in CI judges the buffer's loop.
+     - Open. ``sensor_settle_vcmi`` to ``sensor_settle_vcmp`` and ``sensor_move_vcmi`` to ``sensor_move_vcmp`` in CI, where vcmi and vcmo still move by 22 to 75 mV against 5 mV at the points that run through (pending list). ``pm_reference`` in CI judges the buffer's loop.
    * - G4
      - The tap tree and trim inverters are 68 of 483 MOS and are static during a conversion.
      - Minor
@@ -276,17 +276,17 @@ The landed project was read again once the element held its rows at every corner
      - The clock generator draws 2.79 µW against 2.0 µW for the clock generator, gap latches and switch drivers together.
      - Minor
      - The clock generator now draws about 1.7 µW at tt with the real switch load, gap latches and switch drive included (clocks bench, scratch run).
-     - ``power``, which judges the whole IP. No row judges the share itself.
+     - ``power``, which judges the whole IP and stands in the pending list while its run stops. No row judges the share itself.
    * - W1
      - The element settles last, up to 41 µs after a 5 µs ramp at fast and 125 °C, and a start error biases a sinc2 reading by about 2δτ/N.
      - Serious
      - The conversion starts at 55.2 µs, after the element's μ is within 8·10⁻⁴ of its final value at every corner and temperature (30 to 51 µs in a scratch deck of the element alone), and the supply bench powers up once and steps the supply between its conversions.
-     - ``sensor_settle_mu`` and ``supply_settle_mu``, at most 8·10⁻⁴, with ``sensor_settle_vptat`` and ``sensor_settle_vref``, in CI. ``sensor_settle_mu`` holds where the sensor bench runs through (at most 5.6·10⁻⁴), and W1 stays open at the points that stop, at fast and 125 °C among them, and on the supply bench, which stops at every corner.
+     - ``sensor_settle_mu`` and ``supply_settle_mu``, at most 8·10⁻⁴, with ``sensor_settle_vptat`` and ``sensor_settle_vref``, in CI. ``sensor_settle_mu`` is missed at fast and 125 °C (1.03·10⁻³) and holds at tt and slow at 125 °C, so W1 is open there, at the points that stop and on the supply bench, which stops at every corner (pending list).
    * - W2
      - One stopping point leaves every point of its row unjudged.
      - Serious
      - ``mu_tracking`` and ``model_agreement`` are split into project rows on the same runs, over the points that run through.
-     - ``mu_tracking_tt`` (tt at 27 and 125 °C), ``mu_tracking_slow`` (slow at 125 °C) and ``model_agreement_tt``. No supply point runs through, so ``supply`` has no split row.
+     - ``mu_tracking_hot`` (125 °C at every corner) and ``model_agreement_fast``. No supply point runs through, so ``supply`` has no split row.
    * - W3
      - The stand-ins and the cause of a stop were not shown.
      - Serious
@@ -336,7 +336,7 @@ The landed project was read again once the element held its rows at every corner
      - The model would be told to reproduce a gap between μ and the input ratio whose cause is unknown.
      - Serious
      - The model bench runs a short transient of the first integrator at each fixed sel and takes the converter's offset from its steps.
-     - ``error_2pt`` and ``resolution`` read those transients. ``model_agreement_tt`` judges the model against the whole circuit at tt (mu_delta 0), and ``model_agreement`` stands in the pending list, because the whole-circuit run stops at slow and fast.
+     - ``error_2pt`` and ``resolution`` read those transients. ``model_agreement_fast`` judges the model against the whole circuit at fast (mu_delta 1.0·10⁻⁴), and ``model_agreement`` stands in the pending list, because the whole-circuit run stops at tt and slow.
    * - M5
      - Two planted faults would not be caught as offered.
      - Minor
@@ -371,12 +371,12 @@ The buffered reference, the clock generator with one RC ladder and the switch dr
      - At a sel change the first integrator's sampling plates take 47 to 58 fC from vcmi. A 70 fC step moved vcmi by 11.4 mV at its peak and 2.7 mV 420 ns later at tt.
      - Minor
      - Open. A 50 fC kick on the present cell at tt leaves 2.05 mV after 420 ns (scratch deck), not checked at slow or fast.
-     - ``sensor_move_vcmi`` in CI, read at the end of every phase over the conversion, where it is missed (18 to 54 mV, pending list).
+     - ``sensor_move_vcmi`` in CI, read at the end of every phase over the conversion, where it is missed (22 to 54 mV, pending list).
    * - K4
      - The reference draws 1.91 µW beyond its bias current at tt, against the plan's 0.6 µW share.
      - Minor
      - Open. The present cell draws 1.83 µW beyond its bias current at tt.
-     - ``power``, which judges the whole IP.
+     - ``power``, which judges the whole IP and stands in the pending list while its run stops.
 
 The gaps, early leads and the comparator's decision time held at every corner on the clocks bench with the real switch load (58.9 ns shortest gap at fast, 90.1 ns longest at slow, 11.1 ns shortest lead, 9.8 ns slowest decision). By reading the logic and the netlists, no two switches that must not conduct together can do so, and sel and rst change only while the gap latches are closed. The reference's loop kept 62.9 to 73.1° with the element's current. Not checked: the reference's start-up from zero, the gap timed at each switch's own threshold, the charge injection and feedthrough on x and vptat, and the whole-circuit CPU time.
 

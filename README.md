@@ -100,7 +100,7 @@ The model's rows, from the clean-clone CI run of 37de6d2, are judged on the extr
 | error_2pt_stretch | ≤ 1.5 °C | 1.19 °C, met | slow, seed 2 |
 | error_1pt_stretch: after a one-point trim at 25 °C | ≤ 3 °C | 4.32 °C, missed (6 of 30 runs over) | fast, seed 5 |
 
-At the worst run (slow, seed 2) the element alone leaves 0.73 °C after the trim, the converter's offset brings it to 0.97 °C, the 1024-cycle conversion with the OTA's finite gain adds less than 0.001 °C, and 3σ of noise brings it to 1.19 °C (its `budget.txt`). The CI runs of 37de6d2, f8dd204, 25b89b9 and 36fba37 gave 1.1886, 1.1895, 1.1866 and 1.1842 °C there from the same decks, and the cause of that spread was not traced. The converter's offset at its input lies between −0.76 and +0.96 mV over every corner, seed and temperature, and what is left of it after half the first OTA's offset is taken away lies between −1.04 and +1.16 mV, the switches' charge injection, leakage and settling. A planted slip of the sampling capacitors' length (0.811 µm for 8.11 µm) leaves the loop working but cuts k1 tenfold, and the resolution row catches it (0.44 °C at tt, model, `signoff sim signoff/cistherm.toml model --corner tt --samples 0` on a patched copy, 2026-12-21, outside CI).
+At the worst run (slow, seed 2) the element alone leaves 0.73 °C after the trim, the converter's offset brings it to 0.97 °C, the 1024-cycle conversion with the OTA's finite gain adds less than 0.001 °C, and 3σ of noise brings it to 1.19 °C (its `budget.txt`). The CI runs of 37de6d2, f8dd204, 25b89b9 and 36fba37 gave 1.1886, 1.1895, 1.1866 and 1.1842 °C there from the same decks. Magic wrote the extraction's capacitors in a different order on each build, which changes ngspice's rounding, and is a likely cause of that spread, not confirmed by a repeat. Since commit 41194ad they are written in net order, and two builds give the same netlist. The converter's offset at its input lies between −0.76 and +0.96 mV over every corner, seed and temperature, and what is left of it after half the first OTA's offset is taken away lies between −1.04 and +1.16 mV, the switches' charge injection, leakage and settling. A planted slip of the sampling capacitors' length (0.811 µm for 8.11 µm) leaves the loop working but cuts k1 tenfold, and the resolution row catches it (0.44 °C at tt, model, `signoff sim signoff/cistherm.toml model --corner tt --samples 0` on a patched copy, 2026-12-21, outside CI).
 
 ### Control logic
 
@@ -121,23 +121,24 @@ The setup slack is set by bs, which the flow takes 35 ns after the rising edge (
 
 The sensor bench runs the whole circuit from power-up through one 200-cycle conversion at code 8, with every analog block as transistors, the extracted element and the logic in Icarus through d_cosim. It runs at every corner at −40, 27 and 125 °C, and the supply bench powers up once at 27 °C, converts 64 cycles at 1.08 V, steps the supply to 1.32 V and converts again. The agreement bench runs the sensor bench's conversion at the corner's own temperature beside the model, which it feeds from its own block simulations at that corner. All three are in the CI configuration.
 
-Six of the nine sensor points, every supply point and two of the three agreement points stop with "timestep too small" after a failed Newton solve, the simulator's defect that the design notes describe. Each stands in `signoff/pending` with its time and the Newton iterations of its last time point. The rows `mu_tracking_tt`, `mu_tracking_slow` and `model_agreement_tt` judge the locked rows at the points that run through. The figures below are from `signoff sim signoff/cistherm.toml BENCH --corner CORNER` of 2026-12-22 on commit bdd8477, extracted element, fifteen runs sharing the eight cores.
+Six of the nine sensor points, every supply point and two of the three agreement points stop with "timestep too small" after a failed Newton solve, the simulator's defect that the design notes describe. Each stands in `signoff/pending` with its time and the Newton iterations of its last time point. The rows `mu_tracking_hot` and `model_agreement_fast` judge the locked rows at the points that run through, which are the three at 125 °C. The figures below are from `signoff sim signoff/cistherm.toml BENCH --corner CORNER` of 2026-12-22 on commit 41194ad, extracted element, up to fifteen runs sharing the eight cores.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt, 1.2 V | stopped at 58.5 µs | mu_error 7.4·10⁻⁴, 29.2 µW, 47.5 CPU-min | mu_error 9.2·10⁻⁵, 39.6 µW, 46.0 CPU-min |
-| slow, ss, 1.08 V | stopped at 52.6 µs | stopped at 198.5 µs | mu_error 2.7·10⁻⁴, 31.4 µW, 46.3 CPU-min |
-| fast, ff, 1.32 V | stopped at 61.5 µs | stopped at 51.5 µs | stopped at 227.5 µs |
+| tt, 1.2 V | stopped at 2.2 µs, in the supply ramp | stopped at 70.1 µs | mu_error 9.2·10⁻⁵, 39.6 µW, 38.8 CPU-min |
+| slow, ss, 1.08 V | stopped at 54.6 µs | stopped at 56.0 µs | mu_error 2.7·10⁻⁴, 31.4 µW, 37.6 CPU-min |
+| fast, ff, 1.32 V | stopped at 62.5 µs | stopped at 51.5 µs | mu_error 1.8·10⁻⁴, 50.4 µW, 40.4 CPU-min |
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| supply, 27 °C | stopped at 117.5 µs | stopped at 81.5 µs | stopped at 62.5 µs |
-| agreement, at the corner's temperature | mu_delta 0 (μ 0.45264 from both) | stopped at 52.6 µs | stopped at 227.5 µs |
+| supply, 27 °C | stopped at 117.5 µs | stopped at 89.5 µs | stopped at 81.5 µs |
+| agreement, at the corner's temperature | stopped at 70.1 µs | stopped at 54.6 µs | mu_delta 1.0·10⁻⁴ (μ 0.6592 in the circuit, 0.6591 in the model) |
 
-mu_error is \|μ − Vptat/Vref\| of the converter's own inputs, weighted like the sinc2 output and read where φ1e takes the charge (limit 0.015 for function_typical and mu_tracking). The power is the supply power averaged over the conversion, without the logic (limit 40 µW for power at tt and 27 °C). mu_delta is the distance of the whole circuit's 200-cycle μ from the model's at the same code, corner and temperature (limit 0.005), and at tt both read the decimator output 9,098, with Vptat/Vref 0.45190 in the circuit and 0.45189 in the model. At the three sensor points that ran through, the decimator's data equalled the bench's own sinc2 of the strobed bits, no control edge fell inside a phase, and the preamplifier's tail kept 0.156 to 0.240 V. Several of the bench's own rows are missed there, which the design notes describe:
-- every sel and rst edge comes 0.34 to 0.55 ns after a phase's mid-rail fall, against the 5 ns of `sensor_control_edge`;
-- the first integrator's input common mode sits 281 and 433 mV above vcmi at the end of φ1 in the first five cycles at 125 °C (12.6 mV at tt and 27 °C), against the 20 mV of `sensor_vin1`;
-- vcmi and vcmo move by 18 to 54 mV and 30 to 75 mV over a conversion, against the 5 mV of the movement rows, vcmi is still 17 to 51 mV from its settled value at the start, vcmo 8.6 mV at tt and 27 °C, and Vref 1.04 mV at slow and 125 °C against 1 mV.
+mu_error is \|μ − Vptat/Vref\| of the converter's own inputs, weighted like the sinc2 output and read where φ1e takes the charge (limit 0.015 for function_typical and mu_tracking). The power is the supply power averaged over the conversion, without the logic (the row power, 40 µW, is taken at tt and 27 °C, where the run stops). mu_delta is the distance of the whole circuit's 200-cycle μ from the model's at the same code, corner and temperature (limit 0.005). At fast and 125 °C the model's input ratio is 0.65816 against the circuit's 0.65939, and the model's converter offset makes up most of that difference. At the three sensor points that ran through, the decimator's data equalled the bench's own sinc2 of the strobed bits, no control edge fell inside a phase, and the preamplifier's tail kept 0.156 to 0.199 V. Several of the bench's own rows are missed there, which the design notes describe:
+- every sel and rst edge comes 0.23 to 0.55 ns after a phase's mid-rail fall, against the 5 ns of `sensor_control_edge`;
+- the first integrator's input common mode sits 281 to 513 mV above vcmi at the end of φ1 in the first five cycles, against the 20 mV of `sensor_vin1`;
+- vcmi and vcmo move by 22 to 54 mV and 66 to 75 mV over a conversion, against the 5 mV of the movement rows, and vcmi is still 21 to 51 mV from its settled value at the start;
+- at the start, Vref is 1.04 mV from its settled value at slow (row 1 mV), and μ of the element's outputs 1.03·10⁻³ at fast (row 8·10⁻⁴).
 
 ### What a whole-circuit run costs
 
@@ -159,8 +160,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`), in about 48 CPU-minutes (commit bdd8477) |
-| `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner; on commit bdd8477 it stopped with "timestep too small" at 117.5 µs after 18 CPU-minutes |
+| `make sim` | installs the Python packages, compiles the logic and runs one whole-circuit conversion at the typical corner and 27 °C, printing μ (`mu`), Vptat/Vref (`ratio`) and the untrimmed reading (`reading_c`), ; on commit 41194ad it stopped with "timestep too small" at 70.1 µs after about 6 CPU-minutes |
+| `make supply` | one power-up at 27 °C and 64-cycle conversions at 1.08 V and, after a step, at 1.32 V, printing the shift of the untrimmed reading (`shift_c`), at the typical corner; on commit 41194ad it stopped with "timestep too small" at 117.5 µs after 14 CPU-minutes |
 | `make layout` | draws the sensing element in Magic and writes `build/layout/element.gds` and its extraction with parallel fingers merged, `build/layout/element_extracted.spice`, which the benches simulate |
 | `make picture` | redraws `doc/element_layout.png` from the GDS |
 | `make flow` | runs the control logic through the OpenROAD flow into `build/flow` and prints its routing violations, the worst setup and hold slack at the slow and fast corners with a 5 % derate, and its power at the typical corner |
@@ -192,14 +193,13 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `.ci/run` in a clean clone of f8dd204 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 122 min | 21 min 31 s |
 | `.ci/run` in a clean clone of 25b89b9 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 123 min | 21 min 6 s |
 | `.ci/run` in a clean clone of 36fba37 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 109 min | 19 min 32 s |
-| one 200-cycle sensor run on the extracted element, commit bdd8477 (tt at 27 and 125 °C and slow at 125 °C through), `signoff sim signoff/cistherm.toml sensor` of 2026-12-22, fifteen runs sharing the machine, ngspice's own analysis time | 47.5, 46.0 and 46.3 min | about 48 min |
-| one 200-cycle sensor run at fast, the same day, to its stop at 227.5 µs at 125 °C (no fast point runs through) | 40.9 min | |
-| the other stopped whole-circuit runs of the same day, to their stops (sensor, supply and agreement benches) | 1.0 to 35.4 min | |
+| one 200-cycle sensor run on the extracted element, commit 41194ad, at 125 °C at tt, slow and fast (the points that run through), `signoff sim signoff/cistherm.toml sensor` of 2026-12-22, up to fifteen runs sharing the machine, ngspice's own analysis time | 38.8, 37.6 and 40.4 min | about 40 min |
+| the stopped whole-circuit runs of the same day, to their stops (sensor, supply and agreement benches) | 0.3 to 13.9 min | |
 
-A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). On the extracted element a sensor run takes 46 to 48 CPU-minutes where it runs through, against 37 to 39 on the schematic element, so it misses its budget (`whole_circuit_cpu` in the pending list). The design notes give where the time goes and what was tried.
+A 200-cycle run must take 25 minutes or less of CPU on one core at tt (20 the aim), and the whole of CI 90 minutes or less on 8 cores (60 the aim). On the extracted element a sensor run takes 38 to 40 CPU-minutes at 125 °C, where it runs through at every corner, so it misses its budget (`whole_circuit_cpu` in the pending list). No run at 27 °C goes through, so the budget's own point, tt and 27 °C, has no full figure. The design notes give where the time goes and what was tried.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet. Every row of the short benches is met at the three corners and over the mismatch seeds on the extracted element, including the element's own rows and the two crossed-corner rows at ss and 125 °C, and the drawn element passes DRC, LVS and its own row. Outside CI, `make crossed` runs the short benches with the passives against the transistors. There the element residual misses at ss with best-case resistors (0.98 °C), and so does the OTA's gain at ss, 1.08 V and 125 °C with best-case resistors (50.2 dB against 54 dB), both listed as `crossed_passives`.
 
-The whole circuit converts correctly in CI at the three points where ngspice runs through, and function_typical, power and the agreement at tt are met there. The other six sensor points, the supply bench and the agreement at slow and fast stop on the simulator's defect, so mu_tracking, supply and model_agreement stand in the pending list with each stop, and the split rows judge the points that run. A run costs about 47 CPU-minutes against 25, and several of the sensor bench's own rows are missed (above). The stretch row error_1pt_stretch is missed (4.32 °C against 3 °C) and gates nothing.
+The whole circuit converts correctly in CI at the three points where ngspice runs through, all at 125 °C, and the model agrees with it at fast. The other six sensor points, the supply bench and the agreement at tt and slow stop on the simulator's defect, so function_typical, mu_tracking, power, supply and model_agreement stand in the pending list with each stop, and the split rows judge the points that run. With power unmeasured at tt and 27 °C, the IP's power goal stands there too. A run costs about 39 CPU-minutes against 25, and several of the sensor bench's own rows are missed (above). The stretch row error_1pt_stretch is missed (4.32 °C against 3 °C) and gates nothing.

@@ -19,14 +19,14 @@ The figures come from the clean-clone CI run of commit 37de6d2 on 2026-12-21 unl
 | μ over temperature | chosen code, −40 and 125 °C | 0.353 to 0.615 | 0.2 to 0.8 | extracted |
 | element's own reading from 1.08 to 1.32 V | 27 °C, ten seeds | 0.09 °C shift at most | 0.5 °C | extracted |
 | start-up | from zero, 5 µs supply ramp, Vptat within 1 % | 40.5 µs at most (ff) | 100 µs | extracted |
-| whole-circuit μ against its own Vptat/Vref | 200 cycles, code 8, tt at 27 and 125 °C and ss at 125 °C | within 7.4·10⁻⁴ | 0.015 | mixed, see below |
-| model against the whole circuit | 200-cycle μ, code 8, tt, 27 °C | 0 | 0.005 | mixed and model, see below |
+| whole-circuit μ against its own Vptat/Vref | 200 cycles, code 8, 125 °C at every corner | within 2.7·10⁻⁴ | 0.015 | mixed, see below |
+| model against the whole circuit | 200-cycle μ, code 8, ff, 125 °C | 1.0·10⁻⁴ | 0.005 | mixed and model, see below |
 | power of the analog blocks | tt, 1.2 V, 27 °C, without the logic | 29.2 µW (39.6 µW at 125 °C) | 40 µW with the logic | mixed, see below |
 | power of the routed logic | 1 MHz, typical library, activity of one simulated conversion at μ = 0.45 | 8.49 µW | 40 µW with the analog blocks | OpenROAD flow |
 | power of the whole IP | tt, 1.2 V, 27 °C, the two rows above added | 37.7 µW | 40 µW | mixed and OpenROAD flow |
 | area of the sensing element | drawn | 52,712 µm² | | layout |
 
-The whole-circuit figures come from the sensor and agreement benches (`signoff sim signoff/cistherm.toml BENCH --corner CORNER` of 2026-12-22 on commit bdd8477), which run one 200-cycle conversion with every analog block as transistors, the extracted element and the logic. ngspice stops with "timestep too small" at the other points of those benches and on every run of the supply bench, a defect of the simulator (the README's whole-circuit runs), so the whole circuit's shift from 1.08 to 1.32 V is not measured. The element's own shift above covers the element's share of it.
+The whole-circuit figures come from the sensor and agreement benches (`signoff sim signoff/cistherm.toml BENCH --corner CORNER` of 2026-12-22), which run one 200-cycle conversion with every analog block as transistors, the extracted element and the logic. ngspice stops with "timestep too small" at the other points of those benches and on every run of the supply bench, a defect of the simulator (the README's whole-circuit runs), so the whole circuit's shift from 1.08 to 1.32 V is not measured. The element's own shift above covers the element's share of it. The figures at 125 °C are from commit 41194ad. The power at tt and 27 °C is from commit bdd8477, whose extraction listed the same capacitors in another order, and on which that run went through, with μ within 7.4·10⁻⁴ of its inputs and equal to the model's. On 41194ad and in CI that run stops, so the power is not measured there.
 
 ## Ports
 

@@ -27,7 +27,7 @@ Each design failure met while building cistherm, with its cause and fix. Every f
 - On that variant with chgtol = 3e-14 (see below), an nMOS-only tap tree, 30 transistors fewer, cut the run by 3 %.
 - On the same deck, taking sel from bs through a resistor without the logic, or holding the comparator's strobe low, changed the cost by 2 % or less, so neither XSPICE nor the comparator's decisions cost much time.
 
-With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator. Four attempts at the budget are recorded so far: the deck's tolerances (xtrtol, trap, reltol, chgtol and a maximum step), the variant clock generator above, the nMOS-only tap tree, and the two-ramp clock generator in the section on the clock generator. The best full runs, 60 to 64 CPU-minutes at tt with the two-ramp cell, failed the function, so the landed design's 76 to 85 CPU-minutes stand. The redesigned element adds 27 transistors, and the later conversion start adds 58 µs to every run, so a run at fast and −40 °C now took about 88 CPU-minutes to reach 206.5 µs of its 272 µs (commit 0e64abd). The fifth attempt is the leaner circuit of the notes below (hand-written element, buffered reference, one-ladder clock generator and static selection node, 341 MOS) with the bench clock stopped until five cycles before the conversion: a full 200-cycle run at 125 °C took 38, 37 and 39 CPU-minutes at tt, slow and fast, and the supply bench 31 at tt (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 985f156, up to eighteen runs sharing the machine), about a third less than before and still over the budget of 25. On the extracted element the same run takes 46 to 48 CPU-minutes of ngspice's analysis time at the three points that run through (commit bdd8477, fifteen runs sharing eight cores).
+With ideal phases and the integrators held in reset, the circuit still needed about 6.5 s of CPU a simulated microsecond in an earlier scratch deck, 23 minutes a run, so the budget of 20 minutes needs fewer events in the modulator's switching as well as in the clock generator. Four attempts at the budget are recorded so far: the deck's tolerances (xtrtol, trap, reltol, chgtol and a maximum step), the variant clock generator above, the nMOS-only tap tree, and the two-ramp clock generator in the section on the clock generator. The best full runs, 60 to 64 CPU-minutes at tt with the two-ramp cell, failed the function, so the landed design's 76 to 85 CPU-minutes stand. The redesigned element adds 27 transistors, and the later conversion start adds 58 µs to every run, so a run at fast and −40 °C now took about 88 CPU-minutes to reach 206.5 µs of its 272 µs (commit 0e64abd). The fifth attempt is the leaner circuit of the notes below (hand-written element, buffered reference, one-ladder clock generator and static selection node, 341 MOS) with the bench clock stopped until five cycles before the conversion: a full 200-cycle run at 125 °C took 38, 37 and 39 CPU-minutes at tt, slow and fast, and the supply bench 31 at tt (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 985f156, up to eighteen runs sharing the machine), about a third less than before and still over the budget of 25. On the extracted element the same run takes 38 to 40 CPU-minutes of ngspice's analysis time at 125 °C, the points that run through (commit 41194ad, up to fifteen runs sharing eight cores).
 
 **Looser tolerances stop the whole-circuit transient.** chgtol sets the step at the events. On the clock generator alone it halved the points at 1e-13 and quartered them at 1e-12. In the whole circuit, chgtol = 1e-13 stopped with "timestep too small" 6 to 15 µs into the run, and 3e-14, with the variant clock generator above, stopped a full run at 108 µs at tt, 7 µs at slow and 42 µs at fast. The stop persisted without the logic, with ideal resistors in place of rppd, with a 2 pF decoupling capacitor on the supply or an ideal supply, and with trap. gmin = 1e-10 changed nothing in the deck with the logic. The stop did not occur within 10 µs with ideal phases, nor within 20 µs with backward Euler, which took 606 s for them. The decks keep ngspice's default chgtol and xtrtol = 3.
 
@@ -43,16 +43,18 @@ The defect was then shown directly, as the review of the corners work records wi
 
 **The leaner whole circuit stops at most points (open, simulator).** On commit 985f156 the sensor bench stopped with "timestep too small" at six of its nine points and the supply bench at two of three (`signoff sim benches/whole_circuit.toml BENCH --corner CORNER`, 2026-12-21, schematic): tt at −40 °C (62.5 µs) and 27 °C (118.5 µs), slow at −40 °C (53.6 µs) and 27 °C (111.5 µs), fast at −40 °C (59.5 µs) and 27 °C (72.5 µs), and the supply bench at slow (50.5 µs, "trouble with node vdd") and fast (156.5 µs). The last time point took 1,010 to 1,212 Newton iterations in each rerun with `rusage`, ten to twelve step cuts of about 100 iterations, the pattern of the NaN restart above. Most stops fall on a rising clock edge (x.5 µs), a few µs after the clock starts or during the conversion. The circuit before these changes (160f7f1) stopped at slow and at fast at −40 °C and ran through at tt and at slow at 27 °C, the four points run on it. Which of the three changes makes the failed Newton solves more frequent was not settled: on the 30 µs cut, the element alone and the clock generator alone ran through at tt, while the buffered reference alone stopped at 14.5 µs and all three together ran through (table in the README). A plain pulse source for the bench clock, in place of the source scaled by the supply node, stopped the tt, −40 °C run sooner (53.5 µs against 62.5 µs). The same decks at xtrtol = 2, which stand in where a point stops, ran through at tt at −40 and 27 °C (mu_error 8.1·10⁻⁴ and 6.7·10⁻⁴, 45 and 44 CPU-minutes) and stopped at slow at −40 and 27 °C (51.6 and 84.5 µs), at fast at −40 and 27 °C (56.5 and 71.5 µs), and on the supply bench at slow and fast (84.5 and 67.5 µs). The first attempt at that stand-in set xtrtol a second time after the included deck's own setting, which ngspice ignored, so the stand-ins stopped at exactly the same instants with the same number of timepoints. Every deck now sets xtrtol once, in its top file.
 
-**The whole circuit converts, but misses several of its own rows (open).** At the three points that ran through on commit 985f156 (tt, slow and fast at 125 °C) mu_error was 0.5 to 3.3·10⁻⁴ and the data equalled the bench's own sinc2, but these project rows of the sensor bench were missed. On the extracted element (commit bdd8477, tt at 27 and 125 °C and slow at 125 °C) the same rows are missed by similar amounts, and Vref is 1.04 mV from its settled value at the start at slow and 125 °C, against 1 mV (the README's whole-circuit runs). None of them was traced further.
+**The whole circuit converts, but misses several of its own rows (open).** At the three points that ran through on commit 985f156 (tt, slow and fast at 125 °C) mu_error was 0.5 to 3.3·10⁻⁴ and the data equalled the bench's own sinc2, but these project rows of the sensor bench were missed. On the extracted element (commit 41194ad, 125 °C at every corner) the same rows are missed by similar amounts, Vref is 1.04 mV from its settled value at the start at slow and 125 °C, against 1 mV, and μ 1.03·10⁻³ at fast and 125 °C, as before (the README's whole-circuit runs). None of them was traced further.
 - Every sel and rst edge comes 0.23 to 0.55 ns after a phase's mid-rail fall (row 5 ns). The shared gap signal nor(φ1, φ2) opens both gap latches as soon as a phase crosses mid-rail, so a control follows a phase's fall by one gate delay. No control edge fell while a phase was above mid-rail.
 - The first integrator's input common mode at the end of φ1 sits 0.31 to 0.53 V above vcmi in the first five counted cycles (row 20 mV). In φ1 the OTA's inputs float on Ci, so they follow the output common mode, and the waveforms of the stopped tt, 27 °C run of commit 56377ef showed them near 1.0 V within a few cycles of the release. The OTA then works with its input pair far from the level the stability bench sets.
 - vcmi and vcmo move by 20 to 51 mV and 65 to 76 mV over a conversion (rows 5 mV), and vcmi is still 19 to 48 mV off at the start. vcmi's follower can only source current, and a sel change draws 47 to 58 fC from it (review K3). vcmo carries both OTAs' CMFB refresh.
 - At fast and 125 °C, μ of the element's outputs in the first counted cycle is 1.05·10⁻³ from its settled value (row 8·10⁻⁴), so the conversion there starts before the element has settled in the whole circuit, although the element alone settled by 48.7 µs.
 - The whole IP draws 38.4 µW at tt and 125 °C and 48.8 µW at fast and 125 °C, against the plan's estimate of about 35 µW at 125 °C. The power row at tt and 27 °C has no value, because that run stops.
 
+**Two builds of the same layout stopped at different points.** The CI run of 92b985b stopped at tt and 27 °C at 71.5 µs and at slow and 125 °C at 59.1 µs, where `signoff sim` of the same decks on another build of the element had run through (commit bdd8477), and at slow and −40 °C it stopped at 53.6 µs instead of 52.6 µs. Magic wrote the same 1,389 capacitors of the extraction, with the same nets and values, in a different order on each build, so ngspice ordered its matrix differently and rounded differently, and where a failed Newton solve falls depends on that rounding. `layout/netlist.py` now writes the capacitors sorted by their nets, two builds give the same file, and every whole-circuit point was run again before the pending list was written (commit 41194ad). With that order the sensor run at tt and 27 °C stops at 70.1 µs, and the points at 125 °C, whose runs went through on both builds, gave the same mu_error to six digits.
+
 **The supply deck lost its figures after a whole run.** Its first cut compared the logic outputs with half of v(vsup), which the deck did not save, so ngspice rejected every line after the transient and signoff voided a run of about 50 CPU-minutes. The deck now saves v(vsup), and its control lines were checked on a 3 µs cut before the next full run.
 
-**The whole-circuit benches in the CI configuration.** A first CI run with the sensor and supply benches in `signoff/cistherm.toml` (commit 56377ef) was stopped by hand after five of its nine sensor points had stopped within 12 µs of the conversion start, because the pending list could not be written before the stops were known. The benches went back to a work configuration outside CI. They are now in `signoff/cistherm.toml` with the agreement bench, and each of the three benches was run once at every corner with `signoff sim` before the pending list was written, because a stop falls at the same instant in every run of the same deck. The agreement bench writes the sensor bench's deck itself, with the corner's header and cells, and its whole-circuit runs stopped at the same instants as the sensor bench's at slow and −40 °C and at fast and 125 °C, and ran through at tt and 27 °C with the same decimator output. Each deck now ends its transient with `rusage everything`, so the Newton iterations of a stop's last time point come from the run's own log.
+**The whole-circuit benches in the CI configuration.** A first CI run with the sensor and supply benches in `signoff/cistherm.toml` (commit 56377ef) was stopped by hand after five of its nine sensor points had stopped within 12 µs of the conversion start, because the pending list could not be written before the stops were known. The benches went back to a work configuration outside CI. They are now in `signoff/cistherm.toml` with the agreement bench, and each of the three benches was run once at every corner with `signoff sim` before the pending list was written, because a stop falls at the same instant in every run of the same deck. The agreement bench writes the sensor bench's deck itself, with the corner's header and cells, and on commit 41194ad its whole-circuit runs stopped at the same instants as the sensor bench's at tt and 27 °C and at slow and −40 °C, and ran through at fast and 125 °C with the same decimator output. Each deck now ends its transient with `rusage everything`, so the Newton iterations of a stop's last time point come from the run's own log.
 
 **The whole-circuit runs spent a quarter of their CPU waiting for the element (F5, W1).** After a 5 µs supply ramp the element's μ comes within 8·10⁻⁴ of its final value only after 30 µs at −40 °C and 48 to 51 µs at 125 °C, at every corner (a scratch deck of the element alone with its bias loads and 250 fF on each output, the landed cell of commit 160f7f1). The start-up pull-down and then the amplifier's tail slew the mirror gates, which carry Cc and about 12 pF of gate capacitance, so the element cannot settle much sooner without more start-up current. With the clock running, every idle microsecond cost as much CPU as a converting one, about 20 s at tt. The sensor and supply benches therefore stop the bench clock until 5 µs before the conversion, which starts at 55.2 µs, and the idle integrators are reset in the clocked cycles before it. In a scratch deck of the landed circuit, the first 40 µs with the clock stopped took about 15 CPU-seconds against about 800 s with it running. The reference then settles under its switched load in those last idle cycles, which the settling rows judge at the start of the conversion.
 
@@ -118,7 +120,7 @@ The element is drawn by `layout/element.tcl` as three subcells and a top cell: t
 
 **μ at the middle code rose above its window at fast.** The mirror's output units (M5, M7, the bias outputs and the lift source) were drawn as 2 µm fingers like M3 and M4, where the schematic had 4 µm fingers, and the narrower fingers raised their current against I1 by 5 % (0.499 against 0.475 µA for one bias output at tt and 25 °C, scratch deck of the schematic with the trim bench's loads). Vptat rose in proportion, while Vref, mostly VSG6, rose less, so μ rose. On the extraction μ at the middle code rose to 0.496 to 0.499 at fast over the ten seeds, against the 0.495 of mu_mid (`signoff sim signoff/cistherm.toml trim --corner fast`, 2026-12-21, commit 784c053). R3's fixed part went from 62 to 61 units, and mu_mid on the extraction now spans 0.411 at slow to 0.492 at fast (clean-clone CI run of bb601be). κ was refitted with `tools/fit_curvature.py` on the extraction's nominal trim run at tt (`signoff sim signoff/cistherm.toml trim --corner tt --at temp=25 --samples 0`, 2026-12-21), from −0.4512 to −0.4239, where the element's own residual is 0.286 °C.
 
-**The first whole-circuit runs on the extracted element stopped (open, simulator).** The three points that had run through on the schematic element and were run again on the extraction all stopped with "timestep too small" (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 3180fbf): the sensor bench at tt and 125 °C at 56.5 µs, the stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, each on a rising clock edge. Reruns of the same decks with `rusage`, to the stop and to the last time point that ngspice printed before it, counted 18,637, 67,406 and 135,310 Newton iterations over the last 10, 16 and 5 accepted time points, all within 0.2 ps of the stop, so each ended in a long run of failed Newton solves at steps near 1e-19 s, far more than the 1,000 to 1,200 iterations at the last point of the schematic-element stops. The extraction has no node without a DC path. As for every stop, no time was spent on its cause beyond that count. On commit bdd8477, with every whole-circuit bench in the CI configuration (`signoff sim signoff/cistherm.toml BENCH --corner CORNER`, 2026-12-22), the sensor bench ran through at tt at 27 and 125 °C and at slow at 125 °C, and stopped at the other six points. The supply bench stopped at every corner, at 117.5, 81.5 and 62.5 µs. Each of these stops took 1,027 to 1,313 Newton iterations at its last time point, the pattern of the NaN restart, and the long runs of failed solves seen on commit 3180fbf did not recur. The README's whole-circuit tables give every point.
+**The first whole-circuit runs on the extracted element stopped (open, simulator).** The three points that had run through on the schematic element and were run again on the extraction all stopped with "timestep too small" (`signoff sim benches/whole_circuit.toml`, 2026-12-21, commit 3180fbf): the sensor bench at tt and 125 °C at 56.5 µs, the stand-in at xtrtol 2 at tt and 27 °C at 72.5 µs, and the supply bench at tt at 101.5 µs, each on a rising clock edge. Reruns of the same decks with `rusage`, to the stop and to the last time point that ngspice printed before it, counted 18,637, 67,406 and 135,310 Newton iterations over the last 10, 16 and 5 accepted time points, all within 0.2 ps of the stop, so each ended in a long run of failed Newton solves at steps near 1e-19 s, far more than the 1,000 to 1,200 iterations at the last point of the schematic-element stops. The extraction has no node without a DC path. As for every stop, no time was spent on its cause beyond that count. On commit 41194ad, with every whole-circuit bench in the CI configuration and the extraction's capacitors in net order (`signoff sim signoff/cistherm.toml BENCH --corner CORNER`, 2026-12-22), the sensor bench ran through at 125 °C at every corner and stopped at the other six points, tt and −40 °C during the supply ramp at 2.2 µs. The supply bench stopped at every corner, at 117.5, 89.5 and 81.5 µs. Each of these stops took 1,028 to 1,313 Newton iterations at its last time point, the pattern of the NaN restart, and the long runs of failed solves seen on commit 3180fbf did not recur. The README's whole-circuit tables give every point.
 
 ## Crossed corners
 
@@ -148,7 +150,7 @@ The element's current follows the resistors' corner, so with best-case resistors
 
 **Leakage of the wrong corner.** OpenSTA takes every corner's leakage from the first Liberty file it reads, so with the slow library read first the typical power came out at 9.87 µW instead of 10.07 µW (at an activity of 0.5 on the inputs alone, scratch flow runs of 2026-12-21, outside CI). The typical library is read first.
 
-**The logic's power assumed an activity of 0.5 on every net.** That gave 11.2 µW, and with the analog blocks' 29.2 µW at tt and 27 °C (sensor bench, commit bdd8477) the IP came to 40.4 µW against 40 µW. The flow now takes the activity from one simulated 1024-cycle conversion. OpenSTA's read_vcd matches VCD names to pins, so it annotated only the 28 ports, because the RTL's registers are nets of the routed netlist and their flops carry synthesis names (count[3]$_DFFE_PN0P_), and the power came out at 7.92 µW. `flow/figures.tcl` now writes a copy of the VCD in which every register bit also appears under its flop's output pin, and fails unless every flop is matched. All 75 flop outputs and the 28 ports are annotated, and the routed logic draws 8.49 µW (flow run of 2026-12-22, outside CI), so the IP comes to 37.7 µW.
+**The logic's power assumed an activity of 0.5 on every net.** That gave 11.2 µW, and with the analog blocks' 29.2 µW at tt and 27 °C (sensor bench, commit bdd8477) the IP came to 40.4 µW against 40 µW. The flow now takes the activity from one simulated 1024-cycle conversion. OpenSTA's read_vcd matches VCD names to pins, so it annotated only the 28 ports, because the RTL's registers are nets of the routed netlist and their flops carry synthesis names (count[3]$_DFFE_PN0P_), and the power came out at 7.92 µW. `flow/figures.tcl` now writes a copy of the VCD in which every register bit also appears under its flop's output pin, and fails unless every flop is matched. All 75 flop outputs and the 28 ports are annotated, and the routed logic draws 8.49 µW (flow run of 2026-12-22, outside CI), so the IP came to 37.7 µW on that run. On commit 41194ad and in CI the run at tt and 27 °C stops, so the goal is not judged there.
 
 **Unknown bits miscounted.** `$isunknown` of Icarus 13 returned 1 for some concatenations of known bits, so the benches count unknown bits with `$countbits`.
 
