@@ -239,12 +239,13 @@ def test_slope_factor_is_read_from_the_pair_voltage(tmp_path):
 
 def test_both_decks_must_hold_the_same_element(tmp_path):
     write_nodes(tmp_path)
+    write_element(tmp_path)
     nodes = {node: 0.1 * (index + 1) for index, node in enumerate(model.ELEMENT_NODES)}
     same = model.Converter(25.0, 0.0, 1e4, 0.0, 0.0, sinc2.K1, dict(nodes))
     model.check_same_element(tmp_path, [same])
     nodeset, held = model.element_start(tmp_path, 25.0)
-    assert nodeset.startswith(".nodeset v(el_pg)=0.1 v(xel.lift)=0.2")
-    assert held == nodeset.replace(".nodeset", ".ic")
+    assert nodeset.startswith(".nodeset v(vptat)=0.2475 v(vref)=0.55 v(el_pg)=0.1 v(xel.lift)=0.2")
+    assert held == nodeset.replace(".nodeset v(vptat)=0.2475 v(vref)=0.55", ".ic")
     nodes["sa"] += 1e-3
     other = model.Converter(25.0, 0.0, 1e4, 0.0, 0.0, sinc2.K1, nodes)
     with pytest.raises(WaveError, match="different elements"):

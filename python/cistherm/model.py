@@ -58,6 +58,7 @@ ELEMENT_NODES = {"pg": "el_pg", "lift": "xel.lift", "nb": "xel.nb", "sa": "xel.s
 
 # Sweep points are matched within this, because wrdata prints 11 digits.
 TEMPERATURE_MATCH_C = 1e-6
+CONVERTER_CODE = 8
 
 CONVERTER_VALUES = ("vos_mv", "vptat_op_v", "vref_op_v", "gain", "out_noise_v") + tuple(
     f"node_{node}" for node in ELEMENT_NODES) + tuple(
@@ -466,16 +467,32 @@ def element_nodes(folder, temperature):
     return header, table[rows[0]]
 
 
+def element_outputs(folder, code, temperature):
+    """Return the element deck's vptat and vref at one code and temperature."""
+    path = os.path.join(folder, f"element_{code}.dat")
+    header, table = read_table(path)
+    if not {"temp-sweep", "vptat", "vref"} <= set(header):
+        raise WaveError(f"{path}: expected the columns temp-sweep, vptat and vref")
+    rows = np.flatnonzero(np.abs(table[:, header.index("temp-sweep")] - temperature)
+                          <= TEMPERATURE_MATCH_C)
+    if rows.size != 1 or not np.all(np.isfinite(table[rows[0]])):
+        raise WaveError(f"{path}: expected one finite row at {temperature:g} degC")
+    return table[rows[0], header.index("vptat")], table[rows[0], header.index("vref")]
+
+
 def element_start(folder, temperature):
     """Return .nodeset and .ic lines with the element's inner nodes at one temperature.
 
     The transients' operating points hold these nodes, because with only a nodeset some
-    samples at -40 degC started from a false point and were still recovering.
+    samples at -40 degC started from a false point and were still recovering. The nodeset
+    also gives the outputs at the integrator deck's code, because from the inner nodes alone
+    one operating point at slow and -40 degC failed to converge and fell back to a false one.
     """
     header, row = element_nodes(folder, temperature)
     voltages = " ".join(f"v({ELEMENT_NODES[node]})={row[header.index(node)]:.9g}"
                         for node in ELEMENT_NODES)
-    return [f".nodeset {voltages}", f".ic {voltages}"]
+    vptat, vref = element_outputs(folder, CONVERTER_CODE, temperature)
+    return [f".nodeset v(vptat)={vptat:.9g} v(vref)={vref:.9g} {voltages}", f".ic {voltages}"]
 
 
 def simulate_blocks(folder):
