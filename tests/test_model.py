@@ -244,6 +244,9 @@ def test_both_decks_must_hold_the_same_element(tmp_path):
     same = model.Converter(25.0, 0.0, 1e4, 0.0, 0.0, sinc2.K1, dict(nodes))
     model.check_same_element(tmp_path, [same])
     nodeset, held = model.element_start(tmp_path, 25.0)
+    assert nodeset.startswith(".nodeset v(el_pg)=0.1 v(xel.lift)=0.2")
+    assert held == nodeset.replace(".nodeset", ".ic")
+    nodeset, held = model.element_start(tmp_path, 25.0, with_outputs=True)
     assert nodeset.startswith(".nodeset v(vptat)=0.2475 v(vref)=0.55 v(el_pg)=0.1 v(xel.lift)=0.2")
     assert held == nodeset.replace(".nodeset v(vptat)=0.2475 v(vref)=0.55", ".ic")
     nodes["sa"] += 1e-3

@@ -480,33 +480,54 @@ def element_outputs(folder, code, temperature):
     return table[rows[0], header.index("vptat")], table[rows[0], header.index("vref")]
 
 
-def element_start(folder, temperature):
+def element_start(folder, temperature, with_outputs=False):
     """Return .nodeset and .ic lines with the element's inner nodes at one temperature.
 
     The transients' operating points hold these nodes, because with only a nodeset some
-    samples at -40 degC started from a false point and were still recovering. The nodeset
-    also gives the outputs at the integrator deck's code, because from the inner nodes alone
-    one operating point at slow and -40 degC failed to converge and fell back to a false one.
+    samples at -40 degC started from a false point and were still recovering. with_outputs
+    adds the element's outputs at the integrator deck's code to the nodeset.
     """
     header, row = element_nodes(folder, temperature)
     voltages = " ".join(f"v({ELEMENT_NODES[node]})={row[header.index(node)]:.9g}"
                         for node in ELEMENT_NODES)
-    vptat, vref = element_outputs(folder, CONVERTER_CODE, temperature)
-    return [f".nodeset v(vptat)={vptat:.9g} v(vref)={vref:.9g} {voltages}", f".ic {voltages}"]
+    nodeset = voltages
+    if with_outputs:
+        vptat, vref = element_outputs(folder, CONVERTER_CODE, temperature)
+        nodeset = f"v(vptat)={vptat:.9g} v(vref)={vref:.9g} {voltages}"
+    return [f".nodeset {nodeset}", f".ic {voltages}"]
+
+
+def fell_back(log):
+    """Tell whether ngspice gave up the operating point and took a transient one instead."""
+    with open(log) as handle:
+        return "Transient op started" in handle.read()
 
 
 def simulate_blocks(folder):
-    """Write and simulate the element deck and the first integrator's decks in the run folder."""
+    """Write and simulate the element deck and the first integrator's decks in the run folder.
+
+    Where the integrator deck's operating point fails to converge, ngspice falls back to a
+    transient operating point, which can land on a false point, so the deck is run again
+    with the element's outputs in the nodeset. At slow and -40 degC that converges where the
+    inner nodes alone did not, and in other samples it fails where they converge.
+    """
     simulate(folder, deck(folder, "element.sp", "cistherm model: sensing element",
                           "benches/model_element.spice"))
     for temperature in CONVERTER_C:
-        simulate(folder, deck(folder, f"converter_{temperature:g}.sp",
-                              f"cistherm model: first integrator at {temperature:g} degC",
-                              "benches/model_converter.spice",
-                              [f".csparam ctemp={temperature:g}",
-                               *element_start(folder, temperature)]))
-        os.replace(os.path.join(folder, "converter.txt"),
-                   os.path.join(folder, f"converter_{temperature:g}.txt"))
+        name = f"converter_{temperature:g}"
+        for with_outputs in (False, True):
+            simulate(folder, deck(folder, f"{name}.sp",
+                                  f"cistherm model: first integrator at {temperature:g} degC",
+                                  "benches/model_converter.spice",
+                                  [f".csparam ctemp={temperature:g}",
+                                   *element_start(folder, temperature, with_outputs)]))
+            if not fell_back(os.path.join(folder, f"{name}.log")):
+                break
+            print(f"{name}: the operating point fell back to a transient one", flush=True)
+        else:
+            raise WaveError(f"{folder}: the operating point at {temperature:g} degC did not "
+                            "converge from either nodeset")
+        os.replace(os.path.join(folder, "converter.txt"), os.path.join(folder, f"{name}.txt"))
 
 
 def run_all(folder):

@@ -193,6 +193,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic 8.3,
 | `.ci/run` in a clean clone of f8dd204 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 122 min | 21 min 31 s |
 | `.ci/run` in a clean clone of 25b89b9 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 123 min | 21 min 6 s |
 | `.ci/run` in a clean clone of 36fba37 beside the project, the same checks, 2026-12-21, user and system CPU from `/usr/bin/time` | 109 min | 19 min 32 s |
+| `.ci/run` in a clean clone of 4d4a7f0 beside the project, 2026-12-22, with the sensor, supply and agreement benches at every corner, user and system CPU from `/usr/bin/time`; it failed error_2pt at slow, seed 5 (design notes) | 341 min | 65 min 16 s |
 | one 200-cycle sensor run on the extracted element, commit 41194ad, at 125 °C at tt, slow and fast (the points that run through), `signoff sim signoff/cistherm.toml sensor` of 2026-12-22, up to fifteen runs sharing the machine, ngspice's own analysis time | 38.8, 37.6 and 40.4 min | about 40 min |
 | the stopped whole-circuit runs of the same day, to their stops (sensor, supply and agreement benches) | 0.3 to 13.9 min | |
 

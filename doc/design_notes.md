@@ -52,7 +52,7 @@ The defect was then shown directly, as the review of the corners work records wi
 
 **Two builds of the same layout stopped at different points.** The CI run of 92b985b stopped at tt and 27 °C at 71.5 µs and at slow and 125 °C at 59.1 µs, where `signoff sim` of the same decks on another build of the element had run through (commit bdd8477), and at slow and −40 °C it stopped at 53.6 µs instead of 52.6 µs. Magic wrote the same 1,389 capacitors of the extraction, with the same nets and values, in a different order on each build, so ngspice ordered its matrix differently and rounded differently, and where a failed Newton solve falls depends on that rounding. `layout/netlist.py` now writes the capacitors sorted by their nets, two builds give the same file, and every whole-circuit point was run again before the pending list was written (commit 41194ad). With that order the sensor run at tt and 27 °C stops at 70.1 µs, and the points at 125 °C, whose runs went through on both builds, gave the same mu_error to six digits.
 
-**The model's operating point at slow and −40 °C fell back to a false point after the reordering.** With the extraction's capacitors in net order, the CI run of 4d4a7f0 failed error_2pt at slow, seed 5: the first integrator's deck at −40 °C could not solve its operating point from the nodeset of the element's inner nodes, ngspice fell back to a transient operating point, and that point had Vptat at 0.127 V instead of 0.192 V and an OTA gain of 0.05, which the model rejects. The nodeset now gives the element's outputs at the deck's code as well, from the element deck at the same temperature, and the point converges by gmin stepping to Vptat of 0.1915 V and a gain of 7,309 (`signoff sim signoff/cistherm.toml model --corner slow --samples 5`, 2026-12-22, extracted element).
+**The model's operating point at −40 °C fell back to a false point after the reordering.** With the extraction's capacitors in net order, the CI run of 4d4a7f0 failed error_2pt at slow, seed 5: the first integrator's deck at −40 °C could not solve its operating point from the nodeset of the element's inner nodes, ngspice fell back to a transient operating point, and that point had Vptat at 0.127 V instead of 0.192 V and an OTA gain of 0.05, which the model rejects. With the element's outputs at the deck's code added to the nodeset, from the element deck at the same temperature, that point converged by gmin stepping to Vptat of 0.1915 V and a gain of 7,309. The next CI run (d1f8169), with that nodeset in every run, failed the other way at fast, seed 2, where the outputs' nodeset made the operating point fall back and land 15 mV off on the mirror gate. The model bench now runs each integrator deck with the inner nodes alone, and again with the outputs added only where ngspice reports that it fell back to a transient operating point, and it fails if both do.
 
 **The supply deck lost its figures after a whole run.** Its first cut compared the logic outputs with half of v(vsup), which the deck did not save, so ngspice rejected every line after the transient and signoff voided a run of about 50 CPU-minutes. The deck now saves v(vsup), and its control lines were checked on a 3 µs cut before the next full run.
 
