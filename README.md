@@ -100,7 +100,7 @@ The model's rows, from the clean-clone CI run of 37de6d2, are judged on the extr
 | error_2pt_stretch | ≤ 1.5 °C | 1.19 °C, met | slow, seed 2 |
 | error_1pt_stretch: after a one-point trim at 25 °C | ≤ 3 °C | 4.32 °C, missed (6 of 30 runs over) | fast, seed 5 |
 
-At the worst run (slow, seed 2) the element alone leaves 0.73 °C after the trim, the converter's offset brings it to 0.97 °C, the 1024-cycle conversion with the OTA's finite gain adds less than 0.001 °C, and 3σ of noise brings it to 1.19 °C (its `budget.txt`). The CI runs of 37de6d2, f8dd204, 25b89b9 and 36fba37 gave 1.1886, 1.1895, 1.1866 and 1.1842 °C there from the same decks. Magic wrote the extraction's capacitors in a different order on each build, which changes ngspice's rounding, and is a likely cause of that spread, not confirmed by a repeat. Since commit 41194ad they are written in net order, and two builds give the same netlist. The converter's offset at its input lies between −0.76 and +0.96 mV over every corner, seed and temperature, and what is left of it after half the first OTA's offset is taken away lies between −1.04 and +1.16 mV, the switches' charge injection, leakage and settling. A planted slip of the sampling capacitors' length (0.811 µm for 8.11 µm) leaves the loop working but cuts k1 tenfold, and the resolution row catches it (0.44 °C at tt, model, `signoff sim signoff/cistherm.toml model --corner tt --samples 0` on a patched copy, 2026-12-21, outside CI).
+At the worst run (slow, seed 2) the element alone leaves 0.73 °C after the trim, the converter's offset brings it to 0.97 °C, the 1024-cycle conversion with the OTA's finite gain adds less than 0.001 °C, and 3σ of noise brings it to 1.19 °C (its `budget.txt`). The CI runs of 37de6d2, f8dd204, 25b89b9 and 36fba37 gave 1.1886, 1.1895, 1.1866 and 1.1842 °C there from the same decks. Magic wrote the extraction's capacitors in a different order on each build, which changes ngspice's rounding, and is a likely cause of that spread, not confirmed by a repeat. Since commit 41194ad they are written in net order, and two builds give the same netlist. On commit 909fe01 the model bench gave 1.196 °C there, 0.715 °C at worst at tt and 0.604 °C at fast, and a resolution of 0.0574 °C at worst (`signoff sim signoff/cistherm.toml model --corner CORNER --samples 10`, 2026-12-22, mixed). The converter's offset at its input lies between −0.76 and +0.96 mV over every corner, seed and temperature, and what is left of it after half the first OTA's offset is taken away lies between −1.04 and +1.16 mV, the switches' charge injection, leakage and settling. A planted slip of the sampling capacitors' length (0.811 µm for 8.11 µm) leaves the loop working but cuts k1 tenfold, and the resolution row catches it (0.44 °C at tt, model, `signoff sim signoff/cistherm.toml model --corner tt --samples 0` on a patched copy, 2026-12-21, outside CI).
 
 ### Control logic
 
